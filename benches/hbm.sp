@@ -1,0 +1,34 @@
+cenzap hbm: 2 kV human-body-model zap into the unpowered rail
+.include cells/cenzap.spice
+.include benches/hbm_source.spice
+
+* ZAP
+XZAP rail 0 hbm_source kv=2
+
+* RAIL
+CDEC rail dec 2n
+RDEC dec 0 0.5
+RBUS rail bus 0.2
+VMEAS bus pin 0
+XDUT pin 0 hold cenzap
+
+.save v(rail) v(pin) i(vmeas) v(hold) v(xdut.gate)
+.tran 0.05n 2u
+
+.control
+run
+meas tran vpeak_rail max v(rail)
+meas tran ipeak_a max i(vmeas)
+echo "vpeak = $&vpeak_rail"
+echo "ipeak_a = $&ipeak_a"
+
+set wr_singlescale
+set wr_vecnames
+let rail = v(rail)
+let pin = v(pin)
+let iclamp = i(vmeas)
+let hold = v(hold)
+let gate = v(xdut.gate)
+wrdata hbm.txt rail pin iclamp hold gate
+.endc
+.end

@@ -1,0 +1,30 @@
+cenzap hold: latch set by a fast step, then the rail ramped down at 0.1 V/us
+.include cells/cenzap.spice
+
+* STIFF SOURCE
+* The 2 ns edge fires the detector, the 2 us plateau lets the latch settle,
+* and the ramp from 2.6 V to 0.8 V runs at 0.1 V/us.
+VRAMP src 0 PWL(0 0 2n 2.6 2u 2.6 20u 0.8)
+RSRC src rail 0.1
+
+* RAIL
+CDEC rail dec 2n
+RDEC dec 0 0.5
+RBUS rail bus 0.2
+VMEAS bus pin 0
+XDUT pin 0 hold cenzap
+
+.save v(rail) v(pin) v(hold) v(xdut.gate)
+.tran 2n 20u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let rail = v(rail)
+let pin = v(pin)
+let hold = v(hold)
+let gate = v(xdut.gate)
+wrdata hold.txt rail pin hold gate
+.endc
+.end

@@ -1,0 +1,24 @@
+cenzap standby: supply current after a slow ramp and settle
+.include cells/cenzap.spice
+
+* SUPPLY
+VSUP src 0 PWL(0 0 10u {vdd})
+RSRC src rail 10
+
+* RAIL
+CDEC rail dec 2n
+RDEC dec 0 0.5
+RBUS rail bus 0.2
+VMEAS bus pin 0
+XDUT pin 0 hold cenzap
+
+.save v(pin) i(vmeas)
+.tran 10n 60u
+
+.control
+run
+meas tran iavg avg i(vmeas) from=40u to=60u
+let idd_na = iavg*1e9
+echo "idd_na = $&idd_na"
+.endc
+.end
