@@ -1,5 +1,6 @@
 CONFIG := signoff/cenzap.toml
-BENCHES := hbm hold wakeup step release standby
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+BENCHES := hbm hold wakeup step release standby blocks
 
 .PHONY: typ corners test
 

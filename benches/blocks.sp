@@ -21,12 +21,19 @@ XFLATCH fire_vdd 0 fire_hold fire_n2 cenzap_latch
 VCLAMP clamp_vdd 0 0
 XCLAMP clamp_vdd 0 clamp_vdd cenzap_clamp
 
+* CLAMP OFF-CURRENT
+VOFF off_vdd 0 PWL(0 0 1u {vdd})
+XOFF off_vdd 0 0 cenzap_clamp
+
 .control
-tran 0.05n 300n
+tran 0.05n 3u
 let rc_ratio = v(det_rc)/1.2
 meas tran t63 when rc_ratio=0.632 rise=1
 let tau_ns = (t63-0.05n)*1e9
 echo "tau_ns = $&tau_ns"
+meas tran ioff avg i(voff) from=2u to=3u
+let clamp_off_na = -ioff*1e9
+echo "clamp_off_na = $&clamp_off_na"
 
 dc VSET 0 3.2 0.002
 let set_level = v(xset.xlatch.set) - 0.5*v(set_vdd)

@@ -2,16 +2,16 @@
 .subckt cenzap_driver VDD VSS RC HOLD N2 GATE
 
 * STAGE 1
-XP1 HOLD RC VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1      ; lifts HOLD within 1 ns of a zap edge
+XP1 HOLD RC VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1      ; HOLD past half the pin 3.2 ns into a zap at ss_cold
 XN1 HOLD RC VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       ; kept weak so that the latch pull-up beats it several times over
 
 * STAGE 2
 XP2 N2 HOLD VDD VDD sg13_hv_pmos w=5u l=0.45u ng=1      ; weak, so the static set can pull N2 down against it
-XN2 N2 HOLD VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4     ; turns stage 3 on in about 0.3 ns
+XN2 N2 HOLD VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4     ; eight times XP2, so N2 falls fast into about 2 pF of XP3 gate
 
 * STAGE 3
-XP3 GATE N2 VDD VDD sg13_hv_pmos w=600u l=0.45u ng=30   ; charges 15 pF of clamp gate in under 1 ns at 2 V
-XN3 GATE N2 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10   ; holds the gate low on a powered rail
+XP3 GATE N2 VDD VDD sg13_hv_pmos w=600u l=0.45u ng=30   ; 15 pF of clamp gate at 90 % of the pin 4.4 ns into a zap at ss_cold
+XN3 GATE N2 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10   ; holds the gate low on a powered rail; release need not be fast
 XRG GATE VSS VSS rppd w=0.5u l=38u                      ; 20 kOhm bleed: below a threshold no device holds the gate,
 *                                                         and the clamp's own Cgd would lift it by 0.2 V in a 1 us wake-up
 

@@ -1,0 +1,52 @@
+Design notes
+============
+
+Failures met while the first whole circuit was brought up, with their cause and fix. All were seen in ngspice at the corners named, on the schematic.
+
+Latch that slid instead of flipping
+-----------------------------------
+
+The first latch ran its cross-coupled pair from a PMOS diode under VDD. HOLD then sat a threshold under the pin and followed it down as the hold bench ramped the rail, with no sharp flip. Near the end the clamp current fell, the pin rose through the source resistance and the pair caught again, so the hold bench oscillated for 1 us. The hold figures spread from 1.25 V (ff_hot) to 2.12 V (ss_cold).
+
+- Cause: a pull-up that only reaches VDD less a threshold gives a soft high level, and nothing in the loop has hysteresis.
+- Fix: the pair now runs from VDD (XPB pulls HOLD to the rail) and a separate sense decides when it may hold. HOLD less one PMOS threshold (XPD) drives XNA against a resistor load (XRH). When the pin falls, HB rises, XPB weakens and stage 1 pulls HOLD down, which turns XNA off further, so the flip regenerates. The resistors' fixed overdrive also narrows the spread, to 1.51 to 1.92 V.
+
+Hold voltage set partly by stage 1
+----------------------------------
+
+The sense was first tuned with stage 1's NMOS at 1/0.45 um. With the 0.5/1 um device of the cell, which the latch beats by a wider margin, the hold voltage at tt fell from 1.76 V to 1.53 V.
+
+- Cause: XPB and stage 1's NMOS form a divider on HOLD, and the sense reads HOLD, not the pin. A weaker stage 1 leaves HOLD closer to the pin, so the sense holds lower.
+- Fix: the sense was re-centred (XNA 1 um, XRH 156 kOhm, XR2 130 kOhm) with stage 1 at its final size. Note that the hold voltage still moves with stage 1's strength, so stage 1 and the latch must be resized together.
+
+Static set too slow after a release
+-----------------------------------
+
+With the first static set (two 0.5/2 um PMOS diodes loaded by 260 kOhm of rppd), the hbm run at tt climbed to 5.2 V after a release before the set fired. A 24 fF capacitor from VDD to the sense node alone brought that to 4.4 V.
+
+- Cause: the stack was weak against its load, so the DC set lay above 3 V, and near its threshold the stack carries only microamps while the rail climbs 0.4 V/ns.
+- Fix: the stack was made stronger against a larger load (2/3 um diodes, 1.9 MOhm of rhigh), which puts the set at 2.35 V at tt, and XC3 (24 fF) was kept so that the sense node follows a fast re-rise. vpeak is now 3.07 V at worst.
+
+Standby current of the static set
+---------------------------------
+
+With short diodes (2/0.45 um) the static set drew 164 nA at tt and 1.2 V, over the 50 nA limit, and 0.97 uA at ff_hot.
+
+- Cause: two PMOS diodes share 1.2 V, 0.6 V each, which is right at threshold at tt.
+- Fix: 3 um diodes with a 1.9 MOhm rhigh load. Standby is now 9.1 nA at tt and 132 nA at ff_hot. rhigh's temperature coefficient also moves the set up when hot, against the falling thresholds.
+
+Clamp gate lifted during wake-up
+--------------------------------
+
+The wake-up bench showed 0.13 V on the clamp gate at ff_hot and 0.23 V at ss_cold, over the 0.1 V budget, at a pin voltage of 0.6 to 0.8 V.
+
+- Cause: below a threshold no driver device conducts, so the clamp's own gate-drain overlap (about 1.75 pF) divides the rising rail onto the gate.
+- Fix: a 20 kOhm rppd bleed from GATE to VSS in the driver. It draws no current on a powered rail, where GATE is low, and about 150 uA during a zap. gate_max is now 0.033 V at ff_hot.
+
+Ringing release current
+-----------------------
+
+A scratch release run printed 9.5 uA at ff_hot, close to the 10 uA limit. The current alternated in sign from one time step to the next.
+
+- Cause: trapezoidal integration rings on the stiff rail network after the force ends.
+- Fix: method=gear with reltol=1e-4 in the sign-off configuration. The same run then gives 132 nA, which is the standby current.
