@@ -1,8 +1,8 @@
 * cenzap_clamp: the rail shunt
 .subckt cenzap_clamp VDD VSS GATE
 * 5,000 um carries 1.33 A at 2.46 V with Vgs = Vds at ss_hot (budget 2.7 V). L stays at the
-* 0.45 um minimum although the thick-oxide gate is rated 3.3 V only from L = 0.6 um: the gate
-* sees up to about 3.1 V for the few hundred ns of a zap, never in operation, and L = 0.6 um would
+* 0.45 um minimum although the thick-oxide gate is rated 3.3 V only from L = 0.6 um. At 2 kV
+* the gate stays under 3.1 V, and only for the few hundred ns of a zap, while L = 0.6 um would
 * need about 7,000 um for the same on-voltage.
 XM1 VDD GATE VSS VSS sg13_hv_nmos w=5000u l=0.45u ng=250   ; 20 um fingers
 .ends cenzap_clamp
