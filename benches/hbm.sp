@@ -6,11 +6,7 @@ cenzap hbm: 2 kV human-body-model zap into the unpowered rail
 XZAP rail 0 hbm_source kv=2
 
 * RAIL
-CDEC rail dec 2n
-RDEC dec 0 0.5
-RBUS rail bus 0.2
-VMEAS bus pin 0
-XDUT pin 0 hold cenzap
+.include benches/rail.spice
 
 .save v(rail) v(pin) i(vmeas) v(hold) v(xdut.gate)
 .tran 0.05n 2u

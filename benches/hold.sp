@@ -8,11 +8,7 @@ VRAMP src 0 PWL(0 0 2n 2.6 2u 2.6 20u 0.8)
 RSRC src rail 0.1
 
 * RAIL
-CDEC rail dec 2n
-RDEC dec 0 0.5
-RBUS rail bus 0.2
-VMEAS bus pin 0
-XDUT pin 0 hold cenzap
+.include benches/rail.spice
 
 .save v(rail) v(pin) v(hold) v(xdut.gate)
 .tran 2n 20u

@@ -7,11 +7,7 @@ VSTEP src 0 PWL(0 0 10u {vdd} 30u {vdd} 30.01u {vdd+0.2} 32.01u {vdd+0.2} 32.02u
 RSRC src rail 10
 
 * RAIL
-CDEC rail dec 2n
-RDEC dec 0 0.5
-RBUS rail bus 0.2
-VMEAS bus pin 0
-XDUT pin 0 hold cenzap
+.include benches/rail.spice
 
 .save v(pin) i(vmeas) v(xdut.gate)
 .tran 2n 35u

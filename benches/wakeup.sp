@@ -6,11 +6,7 @@ VWAKE src 0 PWL(0 0 1u {vdd})
 RSRC src rail 10
 
 * RAIL
-CDEC rail dec 2n
-RDEC dec 0 0.5
-RBUS rail bus 0.2
-VMEAS bus pin 0
-XDUT pin 0 hold cenzap
+.include benches/rail.spice
 
 .save v(pin) i(vmeas) v(hold) v(xdut.gate)
 .tran 1n 6u
