@@ -85,7 +85,7 @@ bash .ci/run                   # installs, then passes the tests (make test)
 
 ## Tools
 
-- ngspice 45 with OSDI, the IHP SG13G2 kit under PDK_ROOT and KLayout, from the machine image.
+- ngspice 45 with OSDI and the IHP SG13G2 kit under PDK_ROOT, from the machine image.
 - signoff, the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - Python 3 with numpy and pytest (requirements.txt), installed into build/venv by .ci/setup.
 
