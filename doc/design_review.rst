@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked by hand at the worst corner, and the plan was changed as stated. The results are schematic figures from ``make corners`` (``signoff run signoff/cenzap.toml``) unless another run is named. Nothing is drawn yet, so no result comes from an extracted layout.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked by hand at the worst corner, and the plan was changed as stated. The results are schematic figures from the first whole CI run (``bash .ci/run``, which runs ``signoff run signoff/cenzap.toml``) unless another run is named. Nothing is drawn yet, so no result comes from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - plan contradicts itself
      - Per-run budgets of 1 min for plain decks and 2 min for hbm, set as each bench's minutes.
      - Run count and run times of the first whole CI run, recorded in the README.
-     - 66 runs, longest 8.8 s (hbm), whole sign-off 28 s on 8 cores.
+     - Met. 66 runs for the rows and 8 for the faults, longest 10.1 s (hbm); the whole .ci/run took 47 s on 8 cores.
    * - D5
      - wakeup at ff_hot: 0.25 V on the clamp gate lets 50 to 250 uA through.
      - erodes the wake-up margin

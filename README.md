@@ -24,7 +24,7 @@ A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a
 
 ## Results
 
-Every row of the cenzap specification over the four corners, from `make corners` (`signoff run signoff/cenzap.toml`, report in build/signoff/cenzap/report.json). All figures come from the schematic: the four leaf blocks are simulated from their SPICE netlists with estimated wire loads, and nothing is drawn yet. Mismatch rows run 20 fixed-seed samples at tt.
+Every row of the cenzap specification over the four corners, from the first whole CI run (`bash .ci/run`, whose `signoff run signoff/cenzap.toml` leaves its report in build/signoff/cenzap/report.json; `make corners` runs the same). All figures come from the schematic: the four leaf blocks are simulated from their SPICE netlists with estimated wire loads, and nothing is drawn yet. Mismatch rows run 20 fixed-seed samples at tt.
 
 | Row | Limit | Worst | Corner | Status | Source |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The step and wake-up currents are displacement current of the IP's own capacitan
 
 ## Budgets
 
-The budgets of the cenzap architecture (section Budgets) with simulated values. Block figures come from `signoff sim signoff/cenzap.toml blocks --corner C` at each corner, the rest from the hbm, wakeup and step runs of `make corners`. All are schematic figures.
+The budgets of the cenzap architecture (section Budgets) with simulated values. Block figures come from `signoff sim signoff/cenzap.toml blocks --corner C` at each corner, the rest from the hbm, wakeup and step runs of that CI run. All are schematic figures.
 
 | Quantity | Budget | Simulated |
 |---|---|---|
@@ -64,13 +64,13 @@ The budgets of the cenzap architecture (section Budgets) with simulated values. 
 | Standby, clamp NMOS | 30 nA at tt, 1.2 uA at ff_hot | 0.13 nA at tt, 33 nA at ff_hot |
 | Standby, trigger core | 10 nA at tt, 0.4 uA at ff_hot | 9.0 nA at tt, 99 nA at ff_hot |
 | Trigger core area | 120 x 120 um or less | not drawn yet |
-| CPU time of one run, one thread | 1 min plain decks, 2 min hbm | 4.1 s plain decks, 8.8 s hbm |
+| CPU time of one run, one thread | 1 min plain decks, 2 min hbm | 4.4 s plain decks, 10.1 s hbm |
 
 The latch pull-up against stage 1 at ss_cold (budget: three times stronger) and the re-trigger delay from the static set to 1 A (budget: 1.5 ns) are not measured on their own yet. The hbm run covers both through the rail after a release.
 
 ## CPU time
 
-The first whole sign-off run (`make corners`) ran 66 simulations: hbm 4, hold 24, wakeup 24, step 8, release 4 and standby 2, each on one thread. The longest took 8.8 s (hbm), and all together took 162 s of CPU. The run with both planted faults took 28 s of wall time on 8 cores.
+The first whole CI run (`bash .ci/run` on a clean clone, 8 cores) ran 66 simulations for the rows: hbm 4, hold 24, wakeup 24, step 8, release 4 and standby 2, each on one thread. The two planted faults reran the release row at the four corners each, 8 runs more. The longest run took 10.1 s (hbm) and the longest plain deck 4.4 s (release), against budgets of 2 min and 1 min. The rows took 172 s of CPU in all. signoff reported 24 s of wall time for the rows and 8 s for the faults, and the whole .ci/run took 47 s. Run times were taken from the time stamps of each run's deck and log in build/signoff/cenzap/spec, since report.json gives only each check's total.
 
 ## Use
 
