@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was worked by hand at the worst corner, and the plan was changed as stated. The results are schematic figures from the first whole CI run (``bash .ci/run``, which runs ``signoff run signoff/cenzap.toml``) unless another run is named. Nothing is drawn yet, so no result comes from an extracted layout.
+Each finding below comes from the review of the plan before design work, which had only the specification and the plan and worked each case by hand at the worst corner. The plan was changed as stated. The results are schematic figures from the first whole CI run (``bash .ci/run``, which runs ``signoff run signoff/cenzap.toml``) unless another run is named. Nothing is drawn yet, so no result comes from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -68,4 +68,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The planted fault tests/faults/weak_release_force.patch (a weak force device in a copy) must fail spec:release.
      - Caught in ``signoff run``: the row gives no value at any corner.
 
-One reviewer read the hold row as the rail node. The hold voltage stays at the IP's pin, because the latch senses the pin and a false trigger dies only if the pin threshold lies above 1.32 V. The hold bench prints vhold_rail beside vhold.
+The review also raised reading the hold row at the rail node, and that reading was not taken. The hold voltage stays at the IP's pin, because the latch senses the pin and a false trigger dies only if the pin threshold lies above 1.32 V. The hold bench prints vhold_rail beside vhold.
