@@ -2,7 +2,7 @@
 .subckt cenzap_latch VDD VSS HOLD N2
 
 * HOLD PAIR
-XPB HOLD HB VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1      ; pull-up on HOLD, about 14 times stage 1's NMOS
+XPB HOLD HB VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1      ; pull-up on HOLD, 35 times stage 1's NMOS in W/L
 XNB HOLD HB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1       ; weak keeper for reset, stage 1's PMOS overrides it
 
 * RAIL SENSE
