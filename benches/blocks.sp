@@ -1,4 +1,8 @@
 cenzap blocks: detector time constant, trigger thresholds and clamp on-voltage
+.include cells/cenzap_detector.spice
+.include cells/cenzap_driver.spice
+.include cells/cenzap_latch.spice
+.include cells/cenzap_clamp.spice
 .include cells/cenzap.spice
 
 * DETECTOR

@@ -1,4 +1,8 @@
 cenzap hbm: 2 kV human-body-model zap into the unpowered rail
+.include cells/cenzap_detector.spice
+.include cells/cenzap_driver.spice
+.include cells/cenzap_latch.spice
+.include cells/cenzap_clamp.spice
 .include cells/cenzap.spice
 .include benches/hbm_source.spice
 
