@@ -1,8 +1,12 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/cenzap.toml
+
+# The layout script needs a Python with klayout, which build/venv lacks.
+ifndef PYTHON_EXE
+PYTHON_EXE := $(shell command -v python3)
+endif
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
-PYTHON_EXE ?= python3
 BENCHES := hbm hold wakeup step release standby blocks
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_cold,ss_cold_132
 
