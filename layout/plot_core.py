@@ -1,0 +1,54 @@
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+CELLS = ("cenzap_detector", "cenzap_driver", "cenzap_latch")
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+GAP = 2.0  # um between blocks in the picture
+PIXELS = 900
+
+
+def assemble(gds_folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core = layout.create_cell("cenzap_core")
+    x = 0.0
+    for name in CELLS:
+        path = os.path.join(gds_folder, f"{name}.gds")
+        if not os.path.exists(path):
+            raise SystemExit(f"plot_core: missing {path}; run make layout first")
+        part = db.Layout()
+        part.read(path)
+        source = part.cell(name)
+        if source is None:
+            raise SystemExit(f"plot_core: {path} has no top cell {name}")
+        target = layout.create_cell(name)
+        target.copy_tree(source)
+        box = target.dbbox()
+        core.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP
+    return layout, core
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: plot_core.py GDS_FOLDER PNG")
+    layout, core = assemble(argv[0])
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.show_layout(layout, False)
+    view.active_cellview().cell = core
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    view.zoom_fit()
+    box = core.dbbox()
+    height = int(PIXELS * box.height() / box.width()) if box.width() else PIXELS
+    view.save_image(argv[1], PIXELS, max(height, 200))
+    print(f"core {box.width():.1f} x {box.height():.1f} um -> {argv[1]}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
