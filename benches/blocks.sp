@@ -6,7 +6,8 @@ cenzap blocks: detector time constant, trigger thresholds and clamp on-voltage
 .include cells/cenzap.spice
 
 * DETECTOR
-VDET det_vdd 0 PWL(0 0 0.1n 1.2)
+VDET det_src 0 PWL(0 0 0.1n 1.2)
+RDET det_src det_vdd 0.2
 XDET det_vdd 0 det_rc cenzap_detector
 
 * STATIC SET
