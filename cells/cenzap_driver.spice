@@ -12,11 +12,6 @@ XN2 N2 HOLD VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4     ; eight times XP2, so N2
 * STAGE 3
 XP3 GATE N2 VDD VDD sg13_hv_pmos w=600u l=0.45u ng=30   ; 15 pF of clamp gate at 90 % of the pin 4.4 ns into a zap at ss_cold
 XN3 GATE N2 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10   ; holds the gate low on a powered rail; release need not be fast
-XRG GATE VSS VSS rppd w=0.5u l=38u                      ; 20 kOhm bleed: below a threshold no device holds the gate,
+XRG GATE VSS VSS rppd w=0.5u l=5.73u b=5 ps=0.18u       ; 20 kOhm bleed: below a threshold no device holds the gate,
 *                                                         and the clamp's own Cgd would lift it by 0.2 V in a 1 us wake-up
-
-* ESTIMATED WIRING
-XW1 HOLD VSS cparasitic c=20f
-XW2 N2 VSS cparasitic c=50f
-XW3 GATE VSS cparasitic c=500f
 .ends cenzap_driver

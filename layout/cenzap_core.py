@@ -4,152 +4,142 @@ import math
 import os
 import sys
 
-ROOT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [ROOT, ROOT + "/pycell4klayout-api/source/python"]
-
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+KIT_PYTHON = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [KIT_PYTHON, KIT_PYTHON + "/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 LIBRARY = "SG13_dev"
-
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "MIM": (36, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
 }
+TEXT_TYPE = 25
 
-# GatPoly strap rules (Cnt.a, Cnt.b, Cnt.d, Cnt.e, M1.c1)
-CONTACT = 0.16
-CONTACT_SPACE = 0.18
-POLY_ENCLOSURE = 0.07
-METAL1_ENCLOSURE = 0.05
-STRAP_WIDTH = CONTACT + 2 * POLY_ENCLOSURE
-OXIDE_OVER_STRAP = 0.27
-MIN_AREA = 0.144  # Metal2 to Metal5, um2
-OXIDE_CLOSING = 0.45  # fills ThickGateOx gaps under 0.9 um (TGO.e wants 0.86)
+# SG13G2 RULES USED BY THE STRAPS (um)
+POLY_TO_ACTIV = 0.10      # Gat.d is 0.07
+CONT = 0.16
+CONT_TO_ACTIV = 0.23      # Cnt.e is 0.14
+POLY_OVER_CONT = 0.07
+METAL1_TO_ACTIV_END = 0.18
+METAL1_ENDCAP = 0.05
+TGO_OVER_POLY = 0.34
+TGO_SPACE = 0.86
+MIN_AREA = 0.144          # Metal2 to Metal5, um2
 
 
 # SHARED HELPERS
 
-def layer_index(layout, name, datatype=None):
-    number, drawing = LAYERS[name]
-    return layout.layer(number, drawing if datatype is None else datatype)
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
 
 
 def device(layout, pcell, **params):
-    declaration = db.Library.library_by_name(LIBRARY).layout().pcell_declaration(pcell)
+    library = db.Library.library_by_name(LIBRARY)
+    declaration = library.layout().pcell_declaration(pcell)
     if declaration is None:
-        raise ValueError(f"{LIBRARY} has no PCell {pcell}")
-    defaults = {decl.name: decl.default for decl in declaration.get_parameters()}
-    for name, value in params.items():
-        if name not in defaults:
-            raise ValueError(f"{pcell} has no parameter {name}")
-        if isinstance(defaults[name], int) and not isinstance(value, int):
-            raise TypeError(f"{pcell}.{name} must be an int, not {value!r}")
+        raise RuntimeError(f"{LIBRARY} has no PCell {pcell}")
+    known = {parameter.name for parameter in declaration.get_parameters()}
+    unknown = sorted(set(params) - known)
+    if unknown:
+        raise RuntimeError(f"{pcell} has no parameter {', '.join(unknown)}")
 
-    # The PCells print their own tracebacks and return a half-drawn cell.
+    # The kit's PCells print their errors and return a partial cell, so
+    # their output is caught and read.
     printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(printed):
         cell = layout.create_cell(pcell, LIBRARY, params)
-    sys.stdout.write(printed.getvalue())
     if "ERROR" in printed.getvalue():
-        raise RuntimeError(f"{pcell} {params}: the PCell failed")
-    if cell is None or cell.bbox().empty():
-        raise RuntimeError(f"{pcell} {params}: the PCell drew nothing")
+        raise RuntimeError(f"{pcell} {params} failed:\n{printed.getvalue()}")
+    if cell is None or cell.is_empty() or cell.bbox().empty():
+        raise RuntimeError(f"{pcell} {params} drew nothing")
     return cell
 
 
+def snap(value, grid=0.005):
+    return round(value / grid) * grid
+
+
 def place(top, cell, x, y, rotation=0, mirror=False):
-    transform = db.DCplxTrans(1.0, rotation, mirror, db.DVector(x, y))
-    return top.insert(db.DCellInstArray(cell.cell_index(), transform))
+    trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+    return top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
 
-def box(cell, layer, x1, y1, x2, y2):
-    shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    return cell.shapes(layer_index(cell.layout(), layer)).insert(shape)
+def box(cell, layer_name, x1, y1, x2, y2):
+    cell.shapes(layer(cell.layout(), layer_name)).insert(
+        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def via(cell, x, y, bottom, top, columns=1, rows=1):
+    x, y = snap(x), snap(y)
     stack = device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
-                   vn_columns=columns, vn_rows=rows)
+                   vn_columns=int(columns), vn_rows=int(rows))
     instance = place(cell, stack, x, y)
 
     # A small stack leaves its inner metals under the minimum area (M2.d to M5.d).
     metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-    if bottom in metals and top in metals:
-        for metal in metals[metals.index(bottom) + 1:metals.index(top)]:
-            pad = shapes_of(instance, metal).bbox().to_dtype(cell.layout().dbu)
-            if pad.width() * pad.height() < MIN_AREA:
-                half = math.sqrt(MIN_AREA) / 2 + 0.01
-                half_x, half_y = max(half, pad.width() / 2), max(half, pad.height() / 2)
-                box(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
+    for metal in metals[metals.index(bottom) + 1:metals.index(top)]:
+        pad = shapes_of(instance, metal).bbox().to_dtype(cell.layout().dbu)
+        if pad.width() * pad.height() < MIN_AREA:
+            half = math.sqrt(MIN_AREA) / 2 + 0.01
+            half_x, half_y = max(half, pad.width() / 2), max(half, pad.height() / 2)
+            box(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
     return instance
 
 
-def label(cell, layer, text, x, y):
-    index = layer_index(cell.layout(), layer, datatype=25)
-    return cell.shapes(index).insert(db.DText(text, x, y))
-
-
-def shapes_of(instance, layer):  # merged, in the parent's frame
+def shapes_of(instance, layer_name):
     layout = instance.cell.layout()
-    region = db.Region(instance.cell.begin_shapes_rec(layer_index(layout, layer)))
-    region.transform(instance.cplx_trans)
-    return region.merged()
+    found = db.Region(instance.cell.begin_shapes_rec(layer(layout, layer_name)))
+    return found.transformed(instance.cplx_trans)
 
 
 def gate_strap(top, instance, side="top"):
-    turns = {"top": 0, "right": 90, "bottom": 180, "left": 270}
-    if side not in turns:
-        raise ValueError(f"side must be one of {sorted(turns)}")
     dbu = top.layout().dbu
+    active = shapes_of(instance, "Activ").bbox().to_dtype(dbu)
+    fingers = [poly.bbox().to_dtype(dbu) for poly in shapes_of(instance, "GatPoly").each_merged()]
+    direction = 1 if side == "top" else -1
+    edge = active.top if side == "top" else active.bottom
 
-    # Work in a frame where the strap side is up.
-    frame = db.DCplxTrans(1.0, turns[side], False, 0, 0)
-    back = frame.inverted()
-    fingers = [polygon.bbox().to_dtype(dbu).transformed(frame)
-               for polygon in shapes_of(instance, "GatPoly").each()]
-    active = shapes_of(instance, "Activ").bbox().to_dtype(dbu).transformed(frame)
-    oxide = shapes_of(instance, "ThickGateOx").bbox().to_dtype(dbu).transformed(frame)
-    if not fingers or any(finger.height() <= finger.width() for finger in fingers):
-        raise ValueError(f"the fingers do not run towards side {side}")
+    def span(near, far):
+        return sorted((edge + direction * near, edge + direction * far))
 
-    # Poly bar on the finger ends
+    poly_y = span(POLY_TO_ACTIV, CONT_TO_ACTIV + CONT + POLY_OVER_CONT)
+    cont_y = span(CONT_TO_ACTIV, CONT_TO_ACTIV + CONT)
+    metal_y = span(METAL1_TO_ACTIV_END, CONT_TO_ACTIV + CONT + METAL1_ENDCAP)
     left = min(finger.left for finger in fingers)
     right = max(finger.right for finger in fingers)
-    bottom = max(finger.top for finger in fingers)
-    if active.top >= bottom:
-        raise ValueError("the fingers end inside Activ")
-    strap = db.DBox(left, bottom, right, bottom + STRAP_WIDTH)
+    box(top, "GatPoly", left, poly_y[0], right, poly_y[1])
 
-    # Contact row and Metal1 pad
-    pitch = CONTACT + CONTACT_SPACE
-    count = max(1, math.floor((strap.width() - 2 * POLY_ENCLOSURE + CONTACT_SPACE) / pitch + 1e-9))
-    start = strap.center().x - (count * pitch - CONTACT_SPACE) / 2
-    y1 = bottom + POLY_ENCLOSURE
-    contacts = [db.DBox(start + i * pitch, y1, start + i * pitch + CONTACT, y1 + CONTACT)
-                for i in range(count)]
-    pad = db.DBox(contacts[0].left - METAL1_ENCLOSURE, y1 - METAL1_ENCLOSURE,
-                  contacts[-1].right + METAL1_ENCLOSURE, y1 + CONTACT + METAL1_ENCLOSURE)
+    centres = [finger.center().x for finger in fingers]
+    for x in centres:
+        box(top, "Cont", x - CONT / 2, cont_y[0], x + CONT / 2, cont_y[1])
+    pad = db.DBox(min(centres) - CONT / 2 - METAL1_ENDCAP, metal_y[0],
+                  max(centres) + CONT / 2 + METAL1_ENDCAP, metal_y[1])
+    box(top, "Metal1", pad.left, pad.bottom, pad.right, pad.top)
+    return pad.center().x, pad.center().y
 
-    cover = oxide + strap.enlarged(OXIDE_OVER_STRAP, OXIDE_OVER_STRAP)
-    for layer, shape in [("GatPoly", strap), ("Metal1", pad), ("ThickGateOx", cover)] + \
-                        [("Cont", contact) for contact in contacts]:
-        shape = shape.transformed(back)
-        box(top, layer, shape.left, shape.bottom, shape.right, shape.top)
-    centre = back * pad.center()
-    return centre.x, centre.y
+
+def label(cell, layer_name, text, x, y):
+    number, _ = LAYERS[layer_name]
+    cell.shapes(cell.layout().layer(number, TEXT_TYPE)).insert(db.DText(text, x, y))
 
 
 def merge_thick_oxide(cell):
-    index = layer_index(cell.layout(), "ThickGateOx")
-    step = int(round(OXIDE_CLOSING / cell.layout().dbu))
-    oxide = db.Region(cell.begin_shapes_rec(index)).merged()
-    if oxide.is_empty():
-        return
-    oxide = oxide.sized(step).sized(-step)
-    cell.shapes(index).insert(oxide)
+    layout = cell.layout()
+    oxide = db.Region(cell.begin_shapes_rec(layer(layout, "ThickGateOx")))
+
+    # The drawn straps lie outside the devices' own oxide.
+    straps = db.Region(cell.shapes(layer(layout, "GatPoly")))
+    oxide += straps.sized(round(TGO_OVER_POLY / layout.dbu))
+
+    # Closing by half the spacing merges every pair closer than TGO.e.
+    half = math.ceil(TGO_SPACE / 2 / layout.dbu)
+    merged = oxide.merged().sized(half).sized(-half)
+    cell.shapes(layer(layout, "ThickGateOx")).insert(merged)
 
 
 # DETECTOR
@@ -193,24 +183,226 @@ def draw_detector(layout):
     return top
 
 
+# DRIVER
+
+def draw_driver(layout):
+    # sizes: total width and length in um, fingers
+    stage1_p = (4, 0.45, 1)
+    stage1_n = (0.5, 1, 1)
+    stage2_p = (5, 0.45, 1)
+    stage2_n = (40, 0.45, 4)
+    stage3_p = (600, 0.45, 30)
+    stage3_n = (100, 0.45, 10)
+    bleed = (0.5, 5.73, 5, 0.18)   # w, l of one stripe, bends, stripe space: 38 um of rppd
+
+    # floor plan
+    vss_top = 1.5
+    nmos_bottom = 2.0
+    channel = 3.5             # NMOS Activ top to PMOS Activ bottom, the gate straps' room
+    rail_gap = 0.5            # PMOS Activ top to the VDD rail
+    rail_width = 2.0
+    tap_margin = 0.3          # cell edge to a tap's Activ
+    tap_width = 1.0
+    tap_clearance = 1.0       # PMOS Activ to the n-well tap columns, past the oxide
+    via_pitch = 0.41          # Via1 0.19 plus V1.b 0.22
+    via_margin = 0.3
+    gate_bar = 1.0            # GATE Metal2 bars across the stage 3 drains
+    gate_spine = 2.0
+
+    top = layout.create_cell("cenzap_driver")
+
+    def mos(pcell, size):
+        width, length, fingers = size
+        return device(layout, pcell, w=f"{width}u", l=f"{length}u", ng=str(fingers))
+
+    def columns(instance):
+        bars = [bar.bbox().to_dtype(layout.dbu) for bar in shapes_of(instance, "Metal1").each_merged()]
+        return sorted(bars, key=lambda bar: bar.left)
+
+    def finger_centres(instance):
+        return sorted(poly.bbox().center().x * layout.dbu for poly in shapes_of(instance, "GatPoly").each_merged())
+
+    def gate_centre(cell):
+        return db.Region(cell.begin_shapes_rec(layer(layout, "GatPoly"))).bbox().center().x * layout.dbu
+
+    def finger_height(size):
+        return size[0] / size[2]
+
+    def drain_vias(instance):
+        for column in columns(instance)[1::2]:
+            low, high = column.bottom + via_margin, column.top - via_margin
+            rows = max(1, int((high - low + 0.12) // via_pitch))
+            via(top, column.center().x, (low + high) / 2, "Metal1", "Metal2", 1, rows)
+
+    def join_drains(instance):
+        drains = columns(instance)[1::2]
+        middle = drains[0].center().y
+        box(top, "Metal2", drains[0].center().x - 0.1, middle - 0.2, drains[-1].center().x + 0.1, middle + 0.2)
+
+    def source_ties(instance, rail_y):
+        for column in columns(instance)[0::2]:
+            x = column.center().x
+            if rail_y < column.bottom:
+                box(top, "Metal1", x - 0.2, rail_y, x + 0.2, column.bottom)
+            else:
+                box(top, "Metal1", x - 0.2, column.top, x + 0.2, rail_y)
+
+    nmos_top = nmos_bottom + max(finger_height(stage2_n), finger_height(stage3_n))
+    pmos_bottom = nmos_top + channel
+    pmos_top = pmos_bottom + finger_height(stage3_p)
+    vdd_bottom = pmos_top + rail_gap
+    height = vdd_bottom + rail_width
+
+    # STAGE 1, gates on one vertical line
+    p1_cell = mos("pmosHV", stage1_p)
+    n1_cell = mos("nmosHV", stage1_n)
+    pmos_left = tap_margin + tap_width + tap_clearance
+    p1 = place(top, p1_cell, pmos_left, pmos_bottom)
+    gate1_x = pmos_left + gate_centre(p1_cell)
+    n1 = place(top, n1_cell, gate1_x - gate_centre(n1_cell), nmos_top - finger_height(stage1_n))
+
+    # STAGE 2, XP2 above the third XN2 finger so that their drains line up
+    stage2_x = max(shapes_of(p1, "Activ").bbox().right, shapes_of(n1, "Activ").bbox().right) * layout.dbu + 0.7
+    n2 = place(top, mos("nmosHV", stage2_n), stage2_x, nmos_bottom)
+    n2_fingers = finger_centres(n2)
+    gate2_x = n2_fingers[min(2, len(n2_fingers) - 1)]
+    p2_cell = mos("pmosHV", stage2_p)
+    p2 = place(top, p2_cell, gate2_x - gate_centre(p2_cell), pmos_bottom)
+
+    # STAGE 3
+    stage3_x = max(shapes_of(p2, "Activ").bbox().right, shapes_of(n2, "Activ").bbox().right) * layout.dbu + 0.6
+    p3 = place(top, mos("pmosHV", stage3_p), stage3_x, pmos_bottom)
+    n3 = place(top, mos("nmosHV", stage3_n), stage3_x, nmos_bottom)
+    pmos_right = shapes_of(p3, "Activ").bbox().right * layout.dbu
+    width = math.ceil((pmos_right + tap_clearance + tap_width + tap_margin) / 0.01) * 0.01
+
+    # BLEED RESISTOR, both heads at the bottom
+    bleed_w, bleed_l, bends, stripe_space = bleed
+    resistor = device(layout, "rppd", w=f"{bleed_w}u", l=f"{bleed_l}u", b=str(bends), ps=f"{stripe_space}u")
+    bleed_x = shapes_of(n3, "Activ").bbox().right * layout.dbu + 1.0
+    rg = place(top, resistor, bleed_x, nmos_bottom + 1.1)
+    heads = sorted((head.bbox().to_dtype(layout.dbu) for head in shapes_of(rg, "Metal1").each_merged()),
+                   key=lambda head: head.left)
+
+    # RAILS AND TAPS
+    box(top, "Metal1", 0, 0, width, vss_top)
+    box(top, "Metal1", 0, vdd_bottom, width, height)
+    box(top, "Metal2", 0, 0, width, vss_top)
+    box(top, "Metal2", 0, vdd_bottom, width, height)
+    tap_cell = device(layout, "ptap1", w=f"{width - 2 * tap_margin:.2f}u", l="0.78u")
+    place(top, tap_cell, tap_margin, (vss_top - 0.78) / 2)
+    well_cell = device(layout, "ntap1", w=f"{width - 2 * tap_margin:.2f}u", l="1u")
+    place(top, well_cell, tap_margin, vdd_bottom + (rail_width - 1.0) / 2)
+    box(top, "NWell", 0, pmos_bottom - 1.5, width, height)
+
+    # Well tie columns on both sides, so every PMOS lies within LU.a's 20 um.
+    # They stop short of the top tap because the kit's taps carry nBuLay,
+    # whose pieces must be 1.5 um apart (NBL.b).
+    column_length = pmos_top - pmos_bottom - 1.0
+    column_cell = device(layout, "ntap1", w=f"{tap_width}u", l=f"{column_length:.2f}u")
+    for x in (tap_margin, width - tap_margin - tap_width):
+        place(top, column_cell, x, pmos_bottom)
+        box(top, "Metal1", x + 0.13, pmos_bottom + column_length - 0.5, x + tap_width - 0.13, vdd_bottom)
+    rail_vias = int((width - 1.0 + 0.22) // via_pitch)
+    for y in (vss_top / 2, vdd_bottom + rail_width / 2):
+        via(top, width / 2, y, "Metal1", "Metal2", rail_vias, 2)
+
+    for instance in (n1, n2, n3):
+        source_ties(instance, vss_top)
+    for instance in (p1, p2, p3):
+        source_ties(instance, vdd_bottom)
+    vss_head = heads[0]
+    box(top, "Metal1", vss_head.left, vss_top, vss_head.right, vss_head.bottom)
+
+    # GATE STRAPS
+    n_strap_y = [gate_strap(top, instance, "top") for instance in (n1, n2, n3)][0][1]
+    p_strap_y = [gate_strap(top, instance, "bottom") for instance in (p1, p2, p3)][0][1]
+    pad_half = 0.13
+    link_y = (n_strap_y - pad_half, p_strap_y + pad_half)
+
+    # RC: stage 1 gates
+    box(top, "Metal1", gate1_x - pad_half, link_y[0], gate1_x + pad_half, link_y[1])
+    rc_y = (n_strap_y + p_strap_y) / 2
+    box(top, "Metal1", 0, rc_y - 0.15, gate1_x, rc_y + 0.15)
+    label(top, "Metal1", "RC", 0.1, rc_y)
+
+    # HOLD: stage 1 drains to stage 2 gates
+    drain_vias(p1)
+    join_drains(p1)
+    n1_drain = columns(n1)[1]
+    via(top, n1_drain.center().x, n1_drain.center().y, "Metal1", "Metal2")
+    p1_drain = columns(p1)[1]
+    box(top, "Metal2", min(p1_drain.center().x, n1_drain.center().x) - 0.1, n1_drain.center().y - 0.145,
+        max(p1_drain.center().x, n1_drain.center().x) + 0.1, p1_drain.top - via_margin)
+    box(top, "Metal1", gate2_x - pad_half, link_y[0], gate2_x + pad_half, link_y[1])
+    hold_x = n2_fingers[0]
+    via(top, hold_x, n_strap_y, "Metal1", "Metal2")
+    box(top, "Metal2", 0, n_strap_y - 0.1, hold_x, n_strap_y + 0.1)
+    label(top, "Metal2", "HOLD", 0.1, n_strap_y)
+
+    # N2: stage 2 drains to stage 3 gates
+    drain_vias(n2)
+    drain_vias(p2)
+    join_drains(p2)
+    n2_drains = columns(n2)[1::2]
+    p2_drain = columns(p2)[1]
+    n2_exit = (nmos_bottom + nmos_top) / 2
+    box(top, "Metal2", 0, n2_exit - 0.25, n2_drains[-1].right + 0.02, n2_exit + 0.25)
+    box(top, "Metal2", p2_drain.center().x - 0.1, n2_exit - 0.25, p2_drain.center().x + 0.1,
+        p2_drain.top - via_margin)
+    label(top, "Metal2", "N2", 0.1, n2_exit)
+    p3_fingers = finger_centres(p3)
+    via(top, p3_fingers[0], p_strap_y, "Metal1", "Metal2")
+    box(top, "Metal2", p2_drain.center().x - 0.1, p_strap_y - 0.1, p3_fingers[0], p_strap_y + 0.1)
+    for x in finger_centres(n3):
+        box(top, "Metal1", x - pad_half, link_y[0], x + pad_half, link_y[1])
+
+    # GATE: stage 3 drains, bars to a spine on the right edge
+    drain_vias(p3)
+    drain_vias(n3)
+    spine_left = width - gate_spine
+    box(top, "Metal2", spine_left, nmos_bottom + via_margin, width, pmos_top - via_margin)
+    first_drain = columns(p3)[1].left - 0.05
+    for low, high in ((pmos_bottom, pmos_top), (nmos_bottom, nmos_top)):
+        count = max(2, round((high - low) / 5.0) + 1)
+        step = (high - low - 2 * via_margin - gate_bar) / (count - 1)
+        for index in range(count):
+            y = low + via_margin + index * step
+            box(top, "Metal2", first_drain, y, spine_left, y + gate_bar)
+    # The lowest NMOS bar passes over the resistor's GATE head.
+    gate_head = heads[-1]
+    via(top, gate_head.center().x, gate_head.center().y, "Metal1", "Metal2")
+    label(top, "Metal2", "GATE", width - 0.1, (pmos_bottom + pmos_top) / 2)
+
+    # RAIL LABELS
+    label(top, "Metal1", "VSS", 0.1, vss_top / 2)
+    label(top, "Metal1", "VDD", 0.1, vdd_bottom + rail_width / 2)
+
+    merge_thick_oxide(top)
+    return top
+
+
 # MAIN
 
 def main(argv):
     outdir = argv[1] if len(argv) > 1 else "build/gds"
     os.makedirs(outdir, exist_ok=True)
-    drawers = [globals()[name] for name in ("draw_detector", "draw_driver", "draw_latch")
-               if name in globals()]
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    for draw in drawers:
+    blocks = (("cenzap_detector", "draw_detector"), ("cenzap_driver", "draw_driver"),
+              ("cenzap_latch", "draw_latch"))
+    for name, function in blocks:
+        if function not in globals():
+            continue
         layout = db.Layout()
         layout.technology_name = "sg13g2"
         layout.dbu = 0.001
-        top = draw(layout)
-        path = os.path.join(outdir, top.name + ".gds")
-        layout.write(path, options)
-        box_um = top.dbbox()
-        print(f"{path}: {box_um.width():.2f} x {box_um.height():.2f} um")
+        cell = globals()[function](layout)
+        tops = [top.name for top in layout.top_cells()]
+        if tops != [name] or cell.name != name:
+            raise RuntimeError(f"{function} left top cells {tops}")
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        layout.write(os.path.join(outdir, name + ".gds"), options)
+        print(f"{name}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
     return 0
 
 
