@@ -1,9 +1,9 @@
 * cenzap_driver: three tapered inverters from RC to the clamp gate
 .subckt cenzap_driver VDD VSS RC HOLD N2 GATE
 * The short devices sit at L 0.45 um, under the 0.6 um (NMOS) and 0.5 um (PMOS) at which
-* the thick-oxide gate is rated for 3.3 V. They see more than 3.3 V only in a zap, for a
-* few ns at each re-trigger (the pin stays under 3.1 V), and L 0.6 um would cost stage 3
-* a third more width and gate load for the same 5 ns rise into the clamp gate.
+* the thick-oxide gate is rated for 3.3 V. On a powered rail they see 1.32 V at most, and in
+* a zap they see the pin, which the clamp holds near 3 V, for a few hundred ns. At L 0.6 um
+* stage 3 would need a third more width, and nearly twice the gate area, for the same W/L.
 
 * STAGE 1
 XP1 HOLD RC VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1      ; HOLD past half the pin 3.2 ns into a zap at ss_cold
