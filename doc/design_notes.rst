@@ -50,3 +50,15 @@ A scratch release run printed 9.5 uA at ff_hot, close to the 10 uA limit. The cu
 
 - Cause: trapezoidal integration rings on the stiff rail network after the force ends.
 - Fix: method=gear with reltol=1e-4 in the sign-off configuration. The same run then gives 132 nA, which is the standby current.
+
+Layout of the detector and driver
+---------------------------------
+
+The failures below were met while drawing the detector and driver with the kit's PCells (layout/cenzap_core.py), each found by the kit's DRC deck or by LVS in ``signoff run signoff/CELL.toml --only drawn``.
+
+- Small via stacks failed the minimum area of Metal2 to Metal4 (M2.d to M4.d). A single-cut via_stack leaves its inner metals under 0.144 um2. The via helper now pads each inner metal to 0.4 x 0.4 um.
+- A 2 x 2 TopVia1 in the RC stack grew its Metal5 pad to 1.46 um, which shorted RC to the MIM's bottom plate in LVS. TopVia1 now stays a single cut, and the cut counts apply to Via1 to Via4 only.
+- The TopMetal1 join to the MIM's top plate failed TM1.a at its inside corner. The PCell insets the plate by 0.52 um in x on a non-square MIM, so the join now overlaps the plate by 2 um each way.
+- With the n-well tie along the top only, the bottom of the 20 um stage 3 PMOS fingers lay 21 um from it, over the deck's 20 um (LU.a). Tie columns now run down both sides of the PMOS row.
+- The kit's ntap1 draws nBuLay, so separate tap pieces must be 1.5 um apart (NBL.b). The side columns stop short of the top tap.
+- Two thick-oxide devices 0.4 um apart failed TGO.e (0.86 um). merge_thick_oxide closes such gaps and covers the drawn gate straps.
