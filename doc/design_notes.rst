@@ -61,4 +61,4 @@ The failures below were met while drawing the detector and driver with the kit's
 - The TopMetal1 join to the MIM's top plate failed TM1.a at its inside corner. The PCell insets the plate by 0.52 um in x on a non-square MIM, so the join now overlaps the plate by 2 um each way.
 - With the n-well tie along the top only, the bottom of the 20 um stage 3 PMOS fingers lay 21 um from it, over the deck's 20 um (LU.a). Tie columns now run down both sides of the PMOS row.
 - The kit's ntap1 draws nBuLay, so separate tap pieces must be 1.5 um apart (NBL.b). The side columns stop short of the top tap.
-- Two thick-oxide devices 0.4 um apart failed TGO.e (0.86 um). merge_thick_oxide closes such gaps and covers the drawn gate straps.
+- In a test cell of two nmosHV with a 0.4 um gap, the gap in ThickGateOx failed TGO.e (0.86 um). merge_thick_oxide closes such gaps and covers the drawn gate straps.
