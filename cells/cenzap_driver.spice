@@ -10,8 +10,8 @@ XP1 HOLD RC VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1      ; HOLD past half the pin
 XN1 HOLD RC VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1       ; kept weak so that the latch pull-up beats it several times over
 
 * STAGE 2
-XP2 N2 HOLD VDD VDD sg13_hv_pmos w=5u l=0.45u ng=1      ; weak, so the static set can pull N2 down against it
-XN2 N2 HOLD VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4     ; eight times XP2, so N2 falls fast into about 2 pF of XP3 gate
+XP2 N2 HOLD VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1      ; weak, so that the static set's XSF wins against it a little past its threshold
+XN2 N2 HOLD VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4     ; twenty times XP2, so N2 falls fast into about 2 pF of XP3 gate
 
 * STAGE 3
 XP3 GATE N2 VDD VDD sg13_hv_pmos w=600u l=0.45u ng=30   ; 15 pF of clamp gate at 90 % of the pin 4.4 ns into a zap at ss_cold
