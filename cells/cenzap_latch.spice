@@ -10,7 +10,7 @@ XPB HOLD HB VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1      ; pull-up on HOLD, 35 ti
 XNB HOLD HB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1       ; weak keeper for reset, stage 1's PMOS overrides it
 
 * RAIL SENSE
-* XNA holds HB low while the divider puts HOLD x 0.64 above its gate voltage at the current
+* XNA holds HB low while the divider puts HOLD x 0.63 above its gate voltage at the current
 * that XRH draws. The divider is a ratio, and XNA is long and run near its zero-temperature
 * current density, so the hold point follows one NMOS threshold and not the passives' corner.
 XRA HOLD GS VSS rppd w=0.5u l=116u                      ; 61 kOhm
