@@ -189,7 +189,7 @@ def draw_driver(layout):
     # sizes: total width and length in um, fingers
     stage1_p = (4, 0.45, 1)
     stage1_n = (0.5, 1, 1)
-    stage2_p = (5, 0.45, 1)
+    stage2_p = (2, 0.45, 1)
     stage2_n = (40, 0.45, 4)
     stage3_p = (600, 0.45, 30)
     stage3_n = (100, 0.45, 10)
