@@ -11,8 +11,14 @@ RDET det_src det_vdd 0.2
 XDET det_vdd 0 det_rc cenzap_detector
 
 * STATIC SET
-* The whole IP on a swept supply: the set fires, latches and turns the clamp on.
-VSET set_vdd 0 0
+* The static set acts only while armed, so a bench PMOS first forces HOLD high
+* for 50 ns on a 1.0 V supply, under the hold voltage, and lets the latch drop
+* back armed. The supply then climbs at 2.2 V/us, slow enough that the detector
+* lags by about 0.1 V, and the static set is the supply at which HOLD passes
+* half of it.
+VSET set_vdd 0 PWL(0 0 0.5u 1.0 1.0u 1.0 2.0u 3.2 3u 3.2)
+VSETFORCE set_force 0 PWL(0 1.0 0.8u 1.0 0.801u -1.5 0.85u -1.5 0.851u 3.2)
+XSETFORCE set_hold set_force set_vdd set_vdd sg13_hv_pmos w=20u l=0.45u ng=1
 XSET set_vdd 0 set_hold cenzap
 
 * FIRING THRESHOLD
@@ -31,7 +37,7 @@ VOFF off_vdd 0 PWL(0 0 1u {vdd})
 XOFF off_vdd 0 0 cenzap_clamp
 
 .control
-tran 0.05n 3u
+tran 0.05n 3u 0 1n
 let rc_ratio = v(det_rc)/1.2
 meas tran t63 when rc_ratio=0.632 rise=1
 let tau_ns = (t63-0.05n)*1e9
@@ -40,10 +46,10 @@ meas tran ioff avg i(voff) from=2u to=3u
 let clamp_off_na = -ioff*1e9
 echo "clamp_off_na = $&clamp_off_na"
 
-dc VSET 0 3.2 0.002
-let set_level = v(xset.xlatch.set) - 0.5*v(set_vdd)
-meas dc static_set_v when set_level=0 rise=1
-echo "static_set_v = $&static_set_v"
+let set_level = v(set_hold) - 0.5*v(set_vdd)
+meas tran force_level max set_level from=0.81u to=0.85u
+meas tran t_set when set_level=0 rise=1 from=1u
+meas tran static_set_v find v(set_vdd) at=t_set
 
 dc VRC 1.32 0 -0.002
 meas dc rc_fire when v(fire_gate)=0.66 rise=1
