@@ -102,6 +102,13 @@ def latch_events(table):
     sets = crossings(time, margin, True, valid)
     releases = crossings(time, margin, False, valid)
 
+    # HOLD can follow the pin from the first instant of a zap, through the
+    # drain and well capacitance of its pull-ups, and never cross half of it
+    # on the way up. The latch then counts as set once the pin is valid.
+    start = np.flatnonzero(valid)
+    if start.size and margin[start[0]] >= 0:
+        sets = np.concatenate(([time[start[0]]], sets))
+
     # A falling edge is only a release once HOLD has been set.
     if sets.size:
         releases = releases[releases >= sets[0]]
@@ -118,6 +125,8 @@ def measure_hbm(table):
 
     start = first(crossings(time, rail - RAIL_START, True), "rail rising through 0.1 V")
     hold_set = first(sets, "HOLD set")
+    hold_full = first(crossings(time, table["hold"] - 0.9 * pin, True, pin >= PIN_MIN),
+                      "HOLD rising through 0.9*pin")
     gate_on = first(crossings(time, table["gate"] - 0.9 * pin, True, pin >= PIN_MIN),
                     "gate rising through 0.9*pin")
 
@@ -137,6 +146,7 @@ def measure_hbm(table):
 
     figures["vend"] = rail[-1]
     figures["t_hold_ns"] = (hold_set - start) * 1e9
+    figures["t_hold90_ns"] = (hold_full - start) * 1e9
     figures["t_gate90_ns"] = (gate_on - start) * 1e9
     return figures
 

@@ -133,6 +133,7 @@ HBM_STEP = 0.1 * NS
 RISE_START_NS = 1.04
 RISE_END_NS = 5.0  # on a sample, so the peak is sampled
 GATE90_NS = 3.27
+HOLD90_NS = 12.41
 SETS_NS = [10.03, 80.03, 150.03, 220.03, 290.03]
 RELEASES_NS = [50.07, 120.07, 190.07, 260.07, 330.07]
 PIN_RATIO = 0.98
@@ -150,7 +151,7 @@ def rail_knots(first_peak, later_peak):
 
 
 def hbm_case(tmp_path, first_peak=4.0, later_peak=3.0, sets=SETS_NS, releases=RELEASES_NS,
-             gate90=True, start_margin=-0.3):
+             gate90=True, start_margin=-0.3, hold90=True):
     time = np.arange(0, 500 * NS + HBM_STEP / 2, HBM_STEP)
     rail = piecewise(time, rail_knots(first_peak, later_peak))
     pin = PIN_RATIO * rail
@@ -167,6 +168,18 @@ def hbm_case(tmp_path, first_peak=4.0, later_peak=3.0, sets=SETS_NS, releases=RE
         knots += [(instant - 1, -0.3 * sign), (instant + 1, 0.3 * sign)]
     hold = 0.5 * pin + piecewise(time, knots)
 
+    # HOLD kept under 0.85*pin, which moves no half-pin crossing, except for a
+    # bump through 0.9*pin while the latch is set: at HOLD90_NS, or as long
+    # after a later first set
+    hold = np.minimum(hold, 0.85 * pin)
+    if start_margin < 0 and not sets:
+        hold90 = False
+    if hold90:
+        full = HOLD90_NS if start_margin >= 0 else sets[0] + HOLD90_NS - SETS_NS[0]
+        bump = piecewise(time, [(0, -1.0), (full - 0.4, -1.0), (full - 0.2, -0.05), (full + 0.2, 0.05),
+                                (full + 5, 0.05), (full + 5.4, -1.0)])
+        hold = np.maximum(hold, (0.9 + bump) * pin)
+
     # decoy falling edge at 2.1 ns, rising through zero at GATE90_NS
     gate_knots = [(0, 0.5), (1.8, 0.5), (2.4, -0.5), (GATE90_NS - 0.2, -0.5), (GATE90_NS + 0.2, 0.5)]
     if not gate90:
@@ -181,10 +194,14 @@ def rail_start_ns(first_peak):
     return RISE_START_NS + (RISE_END_NS - RISE_START_NS) * 0.1 / first_peak
 
 
+def pin_valid_ns(first_peak):
+    return RISE_START_NS + (RISE_END_NS - RISE_START_NS) * measure.PIN_MIN / (PIN_RATIO * first_peak)
+
+
 def test_hbm_counts_releases(tmp_path, capsys):
     figures = measured(capsys, "hbm", hbm_case(tmp_path))
     assert list(figures) == ["vpeak_first", "releases", "vpeak_after_release",
-                             "vpin_min_retrigger", "vend", "t_hold_ns", "t_gate90_ns"]
+                             "vpin_min_retrigger", "vend", "t_hold_ns", "t_hold90_ns", "t_gate90_ns"]
     assert figures["releases"] == 5
     assert figures["vend"] == pytest.approx(VEND, abs=1e-6)
 
@@ -207,6 +224,7 @@ def test_hbm_delays(tmp_path, capsys, first_peak):
     start = rail_start_ns(first_peak)
     assert figures["t_hold_ns"] == pytest.approx(SETS_NS[0] - start, abs=0.01)
     assert figures["t_gate90_ns"] == pytest.approx(GATE90_NS - start, abs=0.01)
+    assert figures["t_hold90_ns"] == pytest.approx(HOLD90_NS - start, abs=0.01)
 
 
 def test_hbm_without_release(tmp_path, capsys):
@@ -224,8 +242,16 @@ def test_hbm_single_release_has_no_retrigger(tmp_path, capsys):
     assert "vpin_min_retrigger" not in figures
 
 
-def test_hbm_falling_edge_before_set_is_no_release(tmp_path, capsys):
+def test_hbm_hold_above_half_from_start_is_set(tmp_path, capsys):
     path = hbm_case(tmp_path, sets=[80.03], releases=[20.07, 120.07], start_margin=0.3)
+    figures = measured(capsys, "hbm", path)
+    assert figures["releases"] == 2
+    assert figures["t_hold_ns"] == pytest.approx(pin_valid_ns(4.0) - rail_start_ns(4.0), abs=0.1)
+    assert figures["vpin_min_retrigger"] == pytest.approx(PIN_RATIO * 1.1, abs=1e-6)
+
+
+def test_hbm_hold_below_half_from_start_waits_for_crossing(tmp_path, capsys):
+    path = hbm_case(tmp_path, sets=[80.03], releases=[120.07], start_margin=-0.3)
     figures = measured(capsys, "hbm", path)
     assert figures["releases"] == 1
     assert figures["t_hold_ns"] == pytest.approx(80.03 - rail_start_ns(4.0), abs=0.01)
@@ -234,6 +260,7 @@ def test_hbm_falling_edge_before_set_is_no_release(tmp_path, capsys):
 @pytest.mark.parametrize("case", [
     {"sets": [], "releases": []},
     {"gate90": False},
+    {"hold90": False},
 ])
 def test_hbm_missing_event_fails(tmp_path, capsys, case):
     status, out, err = run(capsys, "hbm", hbm_case(tmp_path, **case))
