@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 BENCHES := hbm hold wakeup step release standby blocks
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_cold,ss_cold_132
 
-.PHONY: typ corners layout crossings test
+.PHONY: typ corners layout picture crossings test
 
 typ:
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done
@@ -20,6 +20,10 @@ corners: layout
 
 layout:
 	$(PYTHON_EXE) layout/cenzap_core.py build/gds
+
+# The committed picture of the drawn core
+picture: layout
+	$(PYTHON_EXE) layout/plot_core.py build/gds doc/core.png
 
 # Outside CI: every crossing once, then 20 mismatch samples of hold at the
 # slow, cold, best-case-passive crossing. Logs go to build/crossings/.
