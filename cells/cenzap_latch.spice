@@ -13,10 +13,10 @@ XNB HOLD HB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1       ; weak keeper for reset,
 * XNA holds HB low while the divider puts HOLD x 0.63 above its gate voltage at the current
 * that XRH draws. The divider is a ratio, and XNA is long and run near its zero-temperature
 * current density, so the hold point follows one NMOS threshold and not the passives' corner.
-XRA HOLD GS VSS rppd w=0.5u l=116u                      ; 61 kOhm
-XRB GS VSS VSS rppd w=0.5u l=200u                       ; 104 kOhm
+XRA HOLD GS VSS rppd w=0.5u l=9.9u b=10 ps=0.18u         ; 61 kOhm, 11 stripes
+XRB GS VSS VSS rppd w=0.5u l=9.9u b=18 ps=0.18u          ; 104 kOhm, 19 stripes
 XNA HB GS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-XRH VDD HB VSS rppd w=0.5u l=500u                       ; 260 kOhm
+XRH VDD HB VSS rppd w=0.5u l=9.9u b=46 ps=0.18u          ; 260 kOhm, 47 stripes
 
 * ARM
 * ARMB falls while the pair is set and climbs back through XAU, which disarms the header about
@@ -30,15 +30,9 @@ XCA VDD ARMB cap_cmim w=10u l=10u                       ; 150 fF
 XSE Y0 ARMB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1      ; header, off unless armed
 XS1 Y1 Y1 Y0 Y0 sg13_hv_pmos w=2u l=1u ng=1
 XS2 SET SET Y1 Y1 sg13_hv_pmos w=2u l=1u ng=1           ; own n-well
-XR3 SET VSS VSS rhigh w=0.5u l=200u                     ; 540 kOhm
+XR3 SET VSS VSS rhigh w=0.5u l=9.9u b=18 ps=0.18u        ; 540 kOhm, 19 stripes
 XC3 VDD SET cap_cmim w=8u l=8u                          ; 96 fF, SET follows a fast re-rise
 XSH HB SET VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1       ; sets the pair
 XSF N2 SET VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1      ; fast path, five times stage 2's PMOS
 
-* ESTIMATED WIRING
-XW1 HB VSS cparasitic c=10f
-XW2 GS VSS cparasitic c=5f
-XW3 ARMB VSS cparasitic c=5f
-XW4 Y1 VSS cparasitic c=5f
-XW5 SET VSS cparasitic c=10f
 .ends cenzap_latch
