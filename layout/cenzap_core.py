@@ -408,11 +408,13 @@ def draw_latch(layout):
     resistor_y = 2.2          # stripe origin, EXTBlock 0.42 clear of the tap's pSD
     arm_well_bottom = 14.18   # XAU's pSD 0.31 clear of the top heads' pSD (pSD.b)
     well_margin = 0.62        # thick-oxide NWell over P+Activ (NW.c1)
+    nmos_gap = 0.8            # Activ to Activ in a row
     rail_gap = 0.5
     rail_width = 2.0
     tap_margin = 0.3
     wire_width = 0.28
     riser_width = 0.26
+    pad_half = 0.13           # gate pads from gate_strap
     via_pitch = 0.41
 
     # Metal2 tracks
@@ -444,7 +446,7 @@ def draw_latch(layout):
 
     # A gate pad with a via on it is under M1.d's 0.09 um2, so it grows in y.
     def pad_link(gate):
-        box(top, "Metal1", gate[0] - 0.13, gate[1] - 0.2, gate[0] + 0.13, gate[1] + 0.2)
+        box(top, "Metal1", gate[0] - pad_half, gate[1] - 0.2, gate[0] + pad_half, gate[1] + 0.2)
         link(gate[0], gate[1])
 
     def to_rail(column, rail_y):
@@ -464,24 +466,24 @@ def draw_latch(layout):
 
     # NMOS ROW, sources down to VSS
     fast = place(top, mos("nmosHV", fast_n), 1.7, band_bottom)
-    setter = place(top, mos("nmosHV", set_n), 3.63, band_bottom)
-    arm = place(top, mos("nmosHV", arm_n), 5.56, band_bottom)
+    setter = place(top, mos("nmosHV", set_n), activ(fast).right + nmos_gap, band_bottom)
+    arm = place(top, mos("nmosHV", arm_n), activ(setter).right + nmos_gap, band_bottom)
 
     # Hold pair and rail sense side by side, all in one orientation
-    keeper = place(top, mos("nmosHV", hold_n), 7.49, band_bottom)
-    sense = place(top, mos("nmosHV", sense_n), activ(keeper).right + 0.8, band_bottom)
+    keeper = place(top, mos("nmosHV", hold_n), activ(arm).right + nmos_gap, band_bottom)
+    sense = place(top, mos("nmosHV", sense_n), activ(keeper).right + nmos_gap, band_bottom)
     pull_up_cell = mos("pmosHV", hold_p)
     pull_up_x = activ(sense).right + 2 * well_margin
     pull_up = place(top, pull_up_cell, pull_up_x, arm_well_bottom - well_margin - hold_p[0])
 
     # PMOS hanging from the VDD well
     header_cell = mos("pmosHV", header_p)
-    header = place(top, header_cell, activ(pull_up).right + 0.8, arm_well_bottom - well_margin - header_p[0])
+    header = place(top, header_cell, activ(pull_up).right + nmos_gap, arm_well_bottom - well_margin - header_p[0])
 
     # STACK DIODES
     # Every group in stack_wells shares one n-well, tied below its first diode
-    # to that diode's source. XS2 sits 2 um past XS1's well, so that separate
-    # wells keep their ties' nBuLay the 3.2 um of NBL.c apart.
+    # to that diode's source. XS1 and XS2 are placed for 2 um of p-well between
+    # separate wells, which keeps their ties' nBuLay the 3.2 um of NBL.c apart.
     stack_cell = mos("pmosHV", stack_p)
     tap_y, stack_y = 2.2, 4.2
     stack_1_x = activ(pull_up).right + well_margin + 1.8 + well_margin
@@ -505,7 +507,7 @@ def draw_latch(layout):
     set_x = activ(stack_2).right + well_margin + 1.0 + 0.2
     set_resistor = place(top, resistor("rhigh", set_stripes, stripe[1]), set_x, resistor_y)
 
-    # RESISTOR ARRAY: dummy, XRB, XRA, XRH, dummy on one stripe pitch
+    # RESISTOR ARRAY: dummy, XRB, XRA, XRH, dummy, all on one stripe
     width_r, length_r, space_r = stripe
     pitch = width_r + space_r
     array_x = set_resistor.dbbox().right + 1.2
@@ -568,8 +570,8 @@ def draw_latch(layout):
     stack_1_gate = gate_strap(top, stack_1, "top")
     stack_2_gate = gate_strap(top, stack_2, "top")
 
-    # XAU's strap covers only the middle of its 100 um gate. A full-length one
-    # would add about 20 fF of poly over the n-well from HOLD to VDD.
+    # XAU's strap covers only the middle of its 100 um gate, because a
+    # full-length one adds about 2 fF of poly over the n-well to HOLD.
     arm_gate_poly = shapes_of(arm_pull, "GatPoly").bbox().to_dtype(layout.dbu)
     arm_active = activ(arm_pull)
     centre = arm_gate_poly.center().x
@@ -579,7 +581,6 @@ def draw_latch(layout):
     box(top, "Cont", centre - CONT / 2, arm_active.bottom - CONT_TO_ACTIV - CONT, centre + CONT / 2,
         arm_active.bottom - CONT_TO_ACTIV)
     arm_pull_gate = (centre, arm_active.bottom - CONT_TO_ACTIV - CONT / 2)
-    pad_half = 0.13
 
     def pad_riser(gate, y):
         box(top, "Metal1", gate[0] - pad_half, min(gate[1], y), gate[0] + pad_half, max(gate[1], y))
@@ -684,7 +685,7 @@ def draw_latch(layout):
     pad_riser(header_gate, armb_y)
     link(header_gate[0], armb_y)
 
-    # MIMs over the stack, top plates up to VDD on TopMetal1
+    # MIMS over the stack and XR3, top plates up to VDD on TopMetal1
     arm_mim = (10.0, 10.0)
     set_mim = (8.0, 8.0)
     arm_cap = place(top, device(layout, "cmim", w=f"{arm_mim[0]}u", l=f"{arm_mim[1]}u"), 20.0, 4.0)
