@@ -4,31 +4,41 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ("cenzap_detector", "cenzap_driver", "cenzap_latch")
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-GAP = 2.0  # um between blocks in the picture
+# Floor plan: the latch strip along the bottom, detector and driver above it
+ROWS = (("cenzap_latch",), ("cenzap_detector", "cenzap_driver"))
+GAP = 2.0  # um between blocks
 PIXELS = 900
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+
+def read_block(layout, gds_folder, name):
+    path = os.path.join(gds_folder, f"{name}.gds")
+    if not os.path.exists(path):
+        raise SystemExit(f"plot_core: missing {path}; run make layout first")
+    part = db.Layout()
+    part.read(path)
+    source = part.cell(name)
+    if source is None:
+        raise SystemExit(f"plot_core: {path} has no top cell {name}")
+    block = layout.create_cell(name)
+    block.copy_tree(source)
+    return block
 
 
 def assemble(gds_folder):
     layout = db.Layout()
     layout.dbu = 0.001
     core = layout.create_cell("cenzap_core")
-    x = 0.0
-    for name in CELLS:
-        path = os.path.join(gds_folder, f"{name}.gds")
-        if not os.path.exists(path):
-            raise SystemExit(f"plot_core: missing {path}; run make layout first")
-        part = db.Layout()
-        part.read(path)
-        source = part.cell(name)
-        if source is None:
-            raise SystemExit(f"plot_core: {path} has no top cell {name}")
-        target = layout.create_cell(name)
-        target.copy_tree(source)
-        box = target.dbbox()
-        core.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + GAP
+    y = 0.0
+    for row in ROWS:
+        x, height = 0.0, 0.0
+        for name in row:
+            block = read_block(layout, gds_folder, name)
+            box = block.dbbox()
+            core.insert(db.DCellInstArray(block.cell_index(), db.DTrans(x - box.left, y - box.bottom)))
+            x += box.width() + GAP
+            height = max(height, box.height())
+        y += height + GAP
     return layout, core
 
 
