@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while the first whole circuit was brought up, with their cause and fix. All were seen in ngspice at the corners named, on the schematic.
+Failures met while the circuit was brought up and drawn, with their cause and fix. Circuit failures were seen in ngspice at the corners named, on the schematic unless a note says otherwise.
 
 Latch that slid instead of flipping
 -----------------------------------
@@ -51,10 +51,66 @@ A scratch release run printed 9.5 uA at ff_hot, close to the 10 uA limit. The cu
 - Cause: trapezoidal integration rings on the stiff rail network after the force ends.
 - Fix: method=gear with reltol=1e-4 in the sign-off configuration. The same run then gives 132 nA, which is the standby current.
 
-Layout of the detector and driver
+Hold voltage spread over the crossings
+--------------------------------------
+
+The first rail sense (HOLD less one PMOS threshold into XNA, against a resistor load) held at 1.440 V at ff_hot_wcs and at 1.976 V at the slow, cold, best-case-passive crossing, which leaves no room for mismatch in the 1.45 to 2.0 V window.
+
+- Cause: two thresholds in series moved the hold point about 0.37 V between ss and ff, and the absolute values of XRH and XR2 added about 0.13 V between the passive corners.
+- Fix: a divider of matched rppd (XRA over XRB) feeds XNA, a 1/2 um NMOS run near its zero-temperature current density. The hold point is then one threshold scaled by a ratio. It now spans 1.53 V (ff_hot_wcs) to 1.92 V (ss, -20 C, best-case passives). XRH still sets XNA's current from an absolute resistance, which accounts for about 0.09 V between the passive corners.
+
+Ratio sense that held too high
+------------------------------
+
+With the divider at 0.57 the hold voltage was 1.95 V at tt and spread from 1.72 to 2.15 V over the crossings.
+
+- Cause: the spread of a scaled threshold grows with the level it is scaled to.
+- Fix: the divider moved to 0.63, which brings tt to 1.74 V and narrows the spread to 1.53 to 1.92 V.
+
+Sense that never released
+-------------------------
+
+A divider-fed XNA loaded by a PMOS whose gate sat on the divider held HOLD down to a 0.8 V pin.
+
+- Cause: both gate drives scale with the pin, and the NMOS always had the larger share, so the comparison had no trip point.
+- Fix: a resistor load (XRH) for XNA.
+
+Arm that lapsed inside the zap
+------------------------------
+
+With the arm's pull-up XAU at 0.5/20 um, ARMB recovered within about 200 ns at a 2.5 V rail. The 2 kV run at ss, -20 C, best-case passives then ended with the rail stuck at 3.42 V, because the static set was no longer armed for the tail of the pulse.
+
+- Cause: the arm's recovery current grows with the rail, and the zap holds the rail near 2.5 V.
+- Fix: XAU at 0.5/100 um and a 150 fF arm capacitor (XCA). The arm now lasts about 2 us after the last set on a 1.32 V rail.
+
+Direct re-trigger too weak
+--------------------------
+
+Driving XSF straight from the static set's sense node, SET reached only 0.7 to 1.0 V against stage 2's 5 um PMOS, so the re-trigger took about 4 ns and the rail reached 3.2 V after a release.
+
+- Cause: SET is an analog node loaded by 540 kOhm, and XSF must overcome XP2 with little overdrive.
+- Fix: XP2 at 2 um, XSF at 10 um (less gate load on SET), XSH at 4 um, and 96 fF from VDD to SET. The worst rail after a release is now 2.94 V (ss, -20 C, best-case passives, extracted core).
+
+Set missed by the hbm measurement
 ---------------------------------
 
-The failures below were met while drawing the detector and driver with the kit's PCells (layout/cenzap_core.py), each found by the kit's DRC deck or by LVS in ``signoff run signoff/CELL.toml --only drawn``.
+With the new latch the hbm run reported t_hold_ns near 140 ns and split vpeak_first at the wrong release. With the latch drawn, the hold run at tt and ss_cold gave no vhold at all.
+
+- Cause: HOLD follows the pin from the first instant of a zap through the drain and n-well capacitance of its pull-ups (about 18 fF from HOLD to the n-well under XAU's gate ends), so it is already above half the pin when the pin reaches 0.2 V and never crosses it on the way up. The measurement counted only crossings.
+- Fix: benches/measure.py counts the latch as set at the first valid sample when HOLD is already above half the pin there. The hbm run also prints t_hold90_ns, the rail start to HOLD at 90 % of the pin, which is the figure to hold against the set-time budget.
+
+Static set not measured
+-----------------------
+
+The blocks bench's DC sweep of the static set found no set once the static set was armed by the latch, and the failed measure voided the whole run, firing_lag_v included.
+
+- Cause: a DC sweep never sets the latch, so it never arms the static set.
+- Fix: the bench forces HOLD high for 50 ns on a 1.0 V supply, lets the latch drop back armed, and ramps the supply at 2.2 V/us. The static set is the supply at which HOLD passes half of it.
+
+Layout of the trigger core
+--------------------------
+
+The failures below were met while drawing the detector, driver and latch with the kit's PCells (layout/cenzap_core.py), each found by the kit's DRC deck or by LVS in ``signoff run signoff/CELL.toml --only drawn``.
 
 - Small via stacks failed the minimum area of Metal2 to Metal4 (M2.d to M4.d). A single-cut via_stack leaves its inner metals under 0.144 um2. The via helper now pads each inner metal to 0.4 x 0.4 um.
 - A 2 x 2 TopVia1 in the RC stack grew its Metal5 pad to 1.46 um, which shorted RC to the MIM's bottom plate in LVS. TopVia1 now stays a single cut, and the cut counts apply to Via1 to Via4 only.
@@ -62,3 +118,6 @@ The failures below were met while drawing the detector and driver with the kit's
 - With the n-well tie along the top only, the bottom of the 20 um stage 3 PMOS fingers lay 21 um from it, over the deck's 20 um (LU.a). Tie columns now run down both sides of the PMOS row.
 - The kit's ntap1 draws nBuLay, so separate tap pieces must be 1.5 um apart (NBL.b). The side columns stop short of the top tap.
 - In a test cell of two nmosHV with a 0.4 um gap, the gap in ThickGateOx failed TGO.e (0.86 um). merge_thick_oxide closes such gaps and covers the drawn gate straps.
+- The kit's bent rppd gives different body heights for the same l at different b (11.20, 11.25 and 11.28 um for b = 10, 18 and 46), and its top head clashes with a neighbour at 0.18 um (Sal.e, Rppd.c). The latch's resistor array keeps 1 um between members.
+- In the latch the deck also flagged pSD.b between the resistors' top heads and XAU's pSD, TGO.b between a well tie and the PMOS oxide, NBL.c, NBL.d and NBL.f between the separately tied wells of XS1 and XS2, and M1.d on gate pads that carry a via. Each was cleared in the drawing before the latch passed DRC.
+- The full-length gate strap on XAU (0.5/100 um) added about 2 fF on HOLD, so XAU has a short strap at one end.
