@@ -2,7 +2,7 @@
 
 cenzap is a power-rail ESD clamp for the 1.2 V core rail of a duty-cycled image sensor on IHP SG13G2. It holds the rail at 4.0 V or less through a 2 kV human-body-model (HBM) zap and stays dark when the power-gated rail wakes in 1 us or is kicked by logic.
 
-A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a 5,000 um clamp NMOS. A CMOS latch then holds the clamp gate high for as long as the pin stays above a hold voltage of about 1.72 V. Because that voltage lies above the highest supply (1.32 V), a false trigger on a powered rail cannot hold, so the detector can be 25 times shorter than the wake-up ramp. A second, higher threshold of the latch (the static set, about 2.3 V) catches the rail when it climbs again after an in-pulse release. Every device is thick-oxide (sg13_hv), since every gate sees the clamped rail.
+A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a 5,000 um clamp NMOS. A CMOS latch then holds the clamp gate high for as long as the pin stays above a hold voltage of about 1.73 V. Because that voltage lies above the highest supply (1.32 V), a false trigger on a powered rail cannot hold, so the detector can be 25 times shorter than the wake-up ramp. A second, higher threshold of the latch (the static set, about 2.3 V) catches the rail when it climbs again after an in-pulse release. The static set is armed only for about 2 us after the latch was last set, so the latch draws nothing but leakage while reset. Every device is thick-oxide (sg13_hv), since every gate sees the clamped rail.
 
 ```
             RC               HOLD                 N2               GATE
@@ -10,8 +10,8 @@ A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a
  (R, C)          (driver)         │    (driver)       │    (driver)       (5,000 um)
                                   │                   │
                              ┌────┴───────────────────┴────┐
-                             │ latch: hold pair, rail sense │
-                             │ and static set on HOLD, N2   │
+                             │ latch: hold pair, ratio rail │
+                             │ sense, armed static set      │
                              └──────────────────────────────┘
  Every block sits between VDD and VSS.
 ```
@@ -22,55 +22,95 @@ A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a
 | VSS | supply | ground |
 | HOLD | inout | latch node; left open in single use, tied between instances that share one trigger, and forced by the release testbench |
 
+## Latch
+
+The hold pair (XPB, XNB) keeps HOLD at the pin while the rail sense lets it. The sense is a divider of matched rppd stripes (XRA over XRB, 0.63 of HOLD) on the gate of XNA, a 1/2 um NMOS run near its zero-temperature current density against a 260 kOhm rppd load (XRH). The hold point is then one NMOS threshold scaled by a resistor ratio, which spreads less over process and passives than the two thresholds in series of the first circuit. The divider and the load draw current only while HOLD is high.
+
+The static set is a stack of two PMOS diodes (XS1, XS2) into an rhigh load, whose output SET drives the N2 pull-down (XSF) and the pair's set device (XSH) directly, so a re-trigger passes three stages (SET, N2, GATE). A PMOS header (XSE) feeds the stack only while ARMB is low. ARMB is pulled low while HOLD is high and climbs back through a 0.5/100 um PMOS (XAU) against a 150 fF MIM, which disarms the stack about 2 us after the last set. A zap's tail is over by then, and on a powered rail the stack is cut off.
+
 ## Results
 
-Every row of the cenzap specification over the four corners, from the first whole CI run (`bash .ci/run`, whose `signoff run signoff/cenzap.toml` leaves its report in build/signoff/cenzap/report.json; `make corners` runs the same). All figures come from the schematic: the four leaf blocks are simulated from their SPICE netlists with estimated wire loads, and nothing is drawn yet. Mismatch rows run 20 fixed-seed samples at tt.
+Every row of the cenzap specification at the five corners, from the last whole CI run (`bash .ci/run` on a clean clone of commit 90ebaa0, whose `signoff run` of each configuration leaves its report in build/signoff/NAME/report.json and its figures in build/signoff/NAME/spec/values.csv). In every run the detector, driver and latch are their extracted layouts (parasitics "c") and the clamp NMOS is its schematic, as the specification's Flow section asks. signoff labels these figures "on the schematic" because one listed cell, the clamp, has no layout. Mismatch rows run 20 fixed-seed samples.
 
-| Row | Limit | Worst | Corner | Status | Source |
-|---|---|---|---|---|---|
-| main_tt: peak rail voltage, 2 kV HBM, tt | 4.0 V max | 3.008 V | tt | met | schematic |
-| hbm_peak: peak rail voltage, 2 kV HBM | 4.0 V max | 3.068 V | ss_cold | met on the schematic; extracted trigger core pending | schematic |
-| hbm_peak_stretch | 3.5 V max | 3.068 V | ss_cold | met (stretch) | schematic |
-| hold_voltage: pin voltage at the latch flip | 1.45 to 2.0 V | 1.506 V (low), 1.916 V (high) | ff_hot, ss_cold | met | schematic |
-| hold_voltage_mc | 1.45 to 2.0 V | 1.705 to 1.746 V | tt, 20 samples | met | schematic |
-| wakeup: clamp current, 0 to 1.32 V in 1 us | 1000 uA max | 10.96 uA | ss_cold | met | schematic |
-| wakeup_mc | 1000 uA max | 9.58 uA | tt, 20 samples | met | schematic |
-| rail_step: clamp current, 200 mV step in 10 ns | 100 uA max | 22.0 uA | ff_hot, 1.2 V | met | schematic |
-| release: clamp current from 2 us after a 100 ns forced set | 10,000 nA max | 132 nA | ff_hot | met | schematic |
-| standby_tt | 50 nA max | 9.1 nA | tt | met | schematic |
-| standby_ff | 2,000 nA max | 132 nA | ff_hot | met | schematic |
-| standby_ff_stretch | 500 nA max | 132 nA | ff_hot | met (stretch) | schematic |
-| model_agreement | 10 % max | none | none | pending: no model yet | none |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Status |
+|---|---|---|---|---|---|---|---|
+| main_tt: peak rail voltage, 2 kV HBM | 4.0 V max | 2.599 V | | | | | met |
+| hbm_peak | 4.0 V max | 2.599 V | 2.630 V | 2.647 V | 2.393 V | 2.309 V | met |
+| hbm_peak_stretch | 3.5 V max | as hbm_peak | | | | | met (stretch) |
+| hold_voltage: pin voltage at the latch flip | 1.45 to 2.0 V | 1.735 V | 1.827 V | 1.784 V | 1.629 V | 1.528 V | met |
+| hold_voltage_mc, 20 samples at tt | 1.45 to 2.0 V | 1.725 to 1.759 V | | | | | met |
+| hold_voltage_mc_extremes, 20 samples each | 1.45 to 2.0 V | | 1.817 to 1.849 V | | | 1.519 to 1.552 V | met |
+| wakeup: clamp current, 0 to 1.32 V in 1 us | 1000 uA max | 7.90 uA | 8.94 uA | 8.00 uA | 7.11 uA | 7.84 uA | met |
+| wakeup_mc, 20 samples at tt | 1000 uA max | 7.85 to 7.93 uA | | | | | met |
+| rail_step: 200 mV step in 10 ns, at 1.2 and 1.32 V | 100 uA max | 22.41 uA | 22.37 uA | 22.26 uA | 22.51 uA | 22.13 uA | met |
+| release: from 2 us after a 100 ns forced set, 1.32 V | 10,000 nA max | 93 nA | 11 nA | 120 nA | 380 nA | 306 nA | met |
+| standby_tt | 50 nA max | 0.16 nA | | | | | met |
+| standby_ff, and its 500 nA stretch | 2,000 nA max | | | | 39.3 nA | | met |
+| model_agreement | 10 % max | | | | | | pending: no model yet |
 
-The step and wake-up currents are displacement current of the IP's own capacitance, since the clamp gate stays under 0.04 V in both. Of the 132 nA of standby at ff_hot, the clamp NMOS draws 33 nA (blocks bench) and the trigger core the rest.
+The drawn blocks' own configurations, from the same CI run, each with its block extracted and the others as schematics:
+
+| Configuration | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | DRC, LVS |
+|---|---|---|---|---|---|---|---|---|
+| cenzap_detector | detector_tau | 30 to 52 ns | 39.2 ns | 47.0 ns | 47.9 ns | 32.2 ns | 47.9 ns | clean, match |
+| cenzap_driver | driver_gate_rise | 5.0 ns max | 3.75 ns | 3.86 ns | 3.98 ns | 3.66 ns | 3.63 ns | clean, match |
+| cenzap_latch | latch_static_current, 1.32 V | 5 nA max | 0.0038 nA | 0.0001 nA | 0.019 nA | 0.161 nA | 0.162 nA | clean, match |
+
+The step row's stimulus follows the specification's Test conditions (the 10 ns edges on the source, behind 10 Ohm into 2 nF). The step deck also prints the same step with its edges on the rail node itself (iclamp_stiff_ua): 59.3 to 61.1 uA over the corners, against 22.0 to 22.5 uA on the bench. Both are the IP's displacement current, since the clamp gate stays under 2 mV.
+
+The crossings of the specification's ranges (ss at -20 and 85 C with best-case passives, ff at -20 C, ss at -20 C and 1.32 V) run outside CI with `make crossings` and are recorded in doc/crossings.rst, extracted core and all. The worst figures there: hbm vpeak 2.937 V and hold voltage 1.916 V (1.907 to 1.939 V over 20 mismatch samples), both at ss, -20 C, best-case passives; release 143 nA at ss, 85 C, best-case passives; wakeup 8.94 uA.
+
+## Planted faults
+
+| Fault | Configuration | Must fail | Result in the CI run |
+|---|---|---|---|
+| tests/faults/divider_short_leg.patch: XRB drawn and netlisted with 9 stripes instead of 19 | cenzap | spec:hold_voltage | caught (2.195 V at tt in a scratch run of the patched copy) |
+| tests/faults/weak_release_force.patch: the release force sized for a rail that never collapses | cenzap | spec:release | caught (no iafter_na printed) |
+| tests/faults/stack_pmos_shared_well.patch: XS2 drawn in XS1's n-well | cenzap_latch | lvs | caught |
+
+## Layout
+
+The trigger core is drawn by layout/cenzap_core.py, one klayout.db script that places the kit's PCells and writes build/gds/CELL.gds for each block (`make layout`). No GDS is committed. doc/core.png (from layout/plot_core.py, `make picture`) shows the three blocks in their floor plan: the latch as a strip along the bottom, the detector and driver above it.
+
+| Block | Area (CELL.area_um2) | Size | Wiring (CELL.wiring_fF) |
+|---|---|---|---|
+| cenzap_detector | 1,539 um2 | 38.0 x 40.5 um | 14 fF |
+| cenzap_driver | 1,373 um2 | 36.1 x 38.0 um | 150 fF |
+| cenzap_latch | 1,827 um2 | 102.6 x 17.8 um | 149 fF |
+| trigger core, with 2 um between blocks | | 102.6 x 60.3 um | |
+
+The core fits the 120 x 120 um budget. Of the latch's 149 fF, 84 fF sits on the floating body nets that the extraction gives each resistor; those nets load nothing. In the latch, XRB, XRA and XRH are drawn from one 9.9 um rppd stripe, side by side in one orientation with a shorted dummy stripe at each end, so the divider is a ratio of matched stripes. XNB, XNA and XPB sit side by side in one orientation, and XS1 and XS2 each have their own n-well tied to their source.
+
+![Drawn trigger core](doc/core.png)
 
 ## Budgets
 
-The budgets of the cenzap architecture (section Budgets) with simulated values. Block figures come from `signoff sim signoff/cenzap.toml blocks --corner C` at each corner, the rest from the hbm, wakeup and step runs of that CI run. All are schematic figures.
+The budgets of the cenzap architecture (section Budgets) with simulated values, all with the extracted trigger core. The block figures come from `signoff sim signoff/cenzap.toml blocks --corner C` on the final layout (the blocks bench runs outside CI, since no row reads it), the rest from the CI run above.
 
 | Quantity | Budget | Simulated |
 |---|---|---|
 | Clamp drain voltage at 1.33 A, Vgs = Vds | 2.7 V or less at ss_hot | 2.46 V at ss_hot, 2.15 to 2.27 V elsewhere |
-| GATE at 90 % of the pin after the rail starts to rise | 5 ns or less at ss_cold | 4.40 ns at ss_cold, 4.14 to 4.52 ns over corners |
-| Detector tau | 30 to 52 ns | 32.1 ns (ff_hot) to 47.9 ns (ss_hot), 39.2 ns at tt |
-| Latch set, rail start to HOLD above half the pin | a third of the detector pulse (11 ns at ff_hot) | 2.7 to 3.2 ns |
-| Static set voltage | 1.9 V or more at ff_hot, 2.7 V or less at ss_cold | 2.10 V at ff_hot, 2.58 V at ss_cold, 2.35 V at tt |
-| Static set above the hold voltage | 0.3 V or more | 0.57 V or more (ss_hot) |
-| Rail after any release | 3.5 V or less | 3.07 V (ss_cold) |
-| Firing threshold (RC lag) on a 1.32 V rail | 0.45 V or more at ff_hot | 0.66 V at ff_hot |
-| Hold voltage | 1.45 to 2.0 V, aim 1.72 V | 1.51 to 1.92 V, 1.72 V at tt |
-| Clamp gate during wake-up | 0.1 V or less at ff_hot | 0.033 V at ff_hot, 0.039 V at ss_cold |
-| Displacement current on the rail step | 50 uA or less | 22 uA |
+| GATE at 90 % of the pin after the rail starts to rise | 5 ns or less at ss_cold | 3.88 ns at ss_cold, 3.63 to 3.99 ns over corners |
+| Detector tau | 30 to 52 ns | 32.2 ns (ff_hot) to 47.9 ns (ss_hot, ff_hot_wcs), 39.2 ns at tt |
+| Latch set, rail start to HOLD at 90 % of the pin (t_hold90_ns) | a third of the detector pulse (11 ns at ff_hot) | 3.20 to 3.54 ns |
+| Static set voltage, armed | 1.9 V or more at ff_hot, 2.7 V or less at ss_cold | 2.03 V at ff_hot, 2.54 V at ss_cold, 2.30 V at tt; 2.69 V at the ss, -20 C, best-case crossing |
+| Static set above the hold voltage | 0.3 V or more | 0.36 V or more (ff_hot_wcs: 1.89 against 1.53 V) |
+| Latch current while reset, 1.32 V | 5 nA or less | 0.16 nA at ff_hot |
+| Rail after any release | 3.5 V or less | 2.65 V (ss_hot); 2.94 V at the ss, -20 C, best-case crossing |
+| Firing threshold (RC lag) on a 1.32 V rail | 0.45 V or more at ff_hot | 0.71 V at ff_hot, 0.70 V at ff_hot_wcs |
+| Hold voltage | 1.45 to 2.0 V with 40 mV to spare, aim 1.72 V | 1.53 to 1.83 V over corners, 1.92 V at the crossings, 1.735 V at tt |
+| Clamp gate during wake-up | 0.1 V or less at ff_hot | 0.034 V at ff_hot, 0.040 V at ss_cold and ff_hot_wcs |
+| Displacement current on the rail step | 50 uA or less on the bench | 22.5 uA; 61.1 uA with the stiff edge |
 | Standby, clamp NMOS | 30 nA at tt, 1.2 uA at ff_hot | 0.13 nA at tt, 33 nA at ff_hot |
-| Standby, trigger core | 10 nA at tt, 0.4 uA at ff_hot | 9.0 nA at tt, 99 nA at ff_hot |
-| Trigger core area | 120 x 120 um or less | not drawn yet |
-| CPU time of one run, one thread | 1 min plain decks, 2 min hbm | 4.4 s plain decks, 10.1 s hbm |
+| Standby, trigger core | 10 nA at tt, 0.4 uA at ff_hot | 0.03 nA at tt, 6 nA at ff_hot |
+| Trigger core area | 120 x 120 um or less | 102.6 x 60.3 um |
+| CPU time of one run, one thread | 1 min plain decks, 2 min hbm | 47 s plain decks, 43 s hbm |
 
-The latch pull-up against stage 1 at ss_cold (budget: three times stronger) and the re-trigger delay from the static set to 1 A (budget: 1.5 ns) are not measured on their own yet. The hbm run covers both through the rail after a release.
+The latch pull-up against stage 1 at ss_cold (budget: three times stronger) and the re-trigger delay from the static set to 1 A (budget: 1.5 ns) are not measured on their own. The hbm runs cover both through the rail after a release. The static set's mismatch was not run, so its 2.7 V budget "mismatch included" is shown at the corners only. HOLD follows the pin from the first instant of a zap through its pull-ups' capacitance, so t_hold_ns (rail start to HOLD above half the pin) reads 0.44 ns at every corner and the set-time budget is held against t_hold90_ns.
 
 ## CPU time
 
-The first whole CI run (`bash .ci/run` on a clean clone, 8 cores) ran 66 simulations for the rows: hbm 4, hold 24, wakeup 24, step 8, release 4 and standby 2, each on one thread. The two planted faults reran the release row at the four corners each, 8 runs more. The longest run took 10.1 s (hbm) and the longest plain deck 4.4 s (release), against budgets of 2 min and 1 min. The rows took 172 s of CPU in all. signoff reported 24 s of wall time for the rows and 8 s for the faults, and the whole .ci/run took 47 s. Run times were taken from the time stamps of each run's deck and log in build/signoff/cenzap/spec, since report.json gives only each check's total.
+The last whole CI run (`bash .ci/run` on a clean clone of commit 90ebaa0 with an empty HOME, 8 cores) took 5 min 24 s. It ran 127 simulations for the rows: in cenzap.toml hbm 5, hold 65 (5 corners, 20 samples at tt, 20 at each of ss_cold and ff_hot_wcs), wakeup 25, step 10 and release 5, standby 2; detector 5, driver 5 and latch 5 in the blocks' own configurations. The two circuit faults reran their rows at five corners each, 10 runs more, and the layout fault reran the latch's LVS. Times were taken from the time stamps of each run's deck and log under build/signoff, with eight runs side by side: the longest hbm run took 43 s, the longest plain deck 47 s (release under a fault), and the rows' runs added up to 1,610 s. signoff reported 190 s for the rows of cenzap.toml and 58 s for its faults.
 
 ## Use
 
@@ -81,11 +121,11 @@ bash .ci/setup && make typ     # installs, then runs every bench at the typical 
 bash .ci/run                   # installs, then passes the tests (make test)
 ```
 
-`make corners` runs the whole sign-off at every corner. `make test` runs the unit tests (pytest), `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make layout` draws the trigger core into build/gds, `make corners` runs the whole sign-off of signoff/cenzap.toml at every corner, and `make crossings` runs the crossings outside CI (doc/crossings.rst). `make picture` redraws doc/core.png. `make test` draws the layout, runs the unit tests (pytest) and `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Tools
 
-- ngspice 45 with OSDI and the IHP SG13G2 kit under PDK_ROOT, from the machine image.
+- ngspice 45 with OSDI, KLayout, Magic, Netgen and the IHP SG13G2 kit under PDK_ROOT, from the machine image. The layout script runs in a Python with the klayout module ($PYTHON_EXE, else python3).
 - signoff, the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - Python 3 with numpy and pytest (requirements.txt), installed into build/venv by .ci/setup.
 
@@ -94,17 +134,15 @@ bash .ci/run                   # installs, then passes the tests (make test)
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE with the reason for each size beside the device |
-| benches/ | ngspice testbenches, the HBM source and its calibration deck, and the waveform measurements (measure.py) |
-| signoff/ | cenzap.toml, the locked limits copy, and the pending list |
+| benches/ | ngspice testbenches, the HBM source and its calibration deck, the waveform measurements (measure.py) and the crossing corners |
+| layout/ | the klayout.db script that draws the detector, driver and latch, and the script of the core's picture |
+| signoff/ | cenzap.toml (kind models), one analog configuration for each drawn block, the locked limits copies, and the pending list |
 | tests/ | pytest for the measurements and the HBM source, and the planted faults (faults/) |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the crossings and the picture of the drawn core |
 
 ## Not done yet
 
 Every item stands in signoff/pending with its reason.
 
-- The detector, driver and latch are not drawn, so no row has run on the extracted trigger core.
-- The Python model, its command bench and the model_agreement row.
-- The layout fault and the model fault.
+- The Python model, its command bench, the model_agreement row and the model fault.
 - `make hbm-sweep` (0.5 to 4 kV on transistors) and the datasheet.
-- The crossings, and 20 mismatch samples of hold at ss_cold and ff_hot, outside CI.
