@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below comes from the review of the plan before design work, which had only the specification and the plan and worked each case by hand at the worst corner. The plan was changed as stated. The results are schematic figures from the first whole CI run (``bash .ci/run``, which runs ``signoff run signoff/cenzap.toml``) unless another run is named. Nothing is drawn yet, so no result comes from an extracted layout.
+Findings D1 to D9 come from the review of the plan before design work, which had only the specification and the plan and worked each case by hand at the worst corner. Findings R1 to R5 come from the review of the first whole circuit, which read its netlists and ran scratch copies of its benches at the corners and at six crossings. The plan was changed as stated in each. The results below are from the last whole CI run (``bash .ci/run`` on a clean clone of commit 90ebaa0), in which the detector, driver and latch are their extracted layouts and the clamp NMOS is its schematic, unless another run is named. ``make crossings`` is recorded in the crossings notes.
 
 .. list-table::
    :header-rows: 1
@@ -16,56 +16,86 @@ Each finding below comes from the review of the plan before design work, which h
    * - D1
      - 2 kV at ss_cold: the latch lets go at the hold voltage with 0.8 A still flowing, the rail jumps 0.4 V and climbs 0.43 V/ns, and a 5 ns set path would let it pass 5 V.
      - blocks hbm_peak
-     - The static set pulls N2 low directly (XSF) and sets the pair (XSH), near 2.3 V. A 24 fF capacitor (XC3) lets the set node follow a fast re-rise. The hbm bench prints vpeak_first, vpeak_after_release and releases.
-     - hbm at every corner, ss_cold and ss_hot among them.
-     - Met. vpeak_after_release 3.07 V at ss_cold, 3.05 V at ss_hot, 9 to 11 releases. The ss_cold crossing with best-case passives is not run yet (pending: crossings).
+     - The static set pulls N2 low directly (XSF) and sets the pair (XSH). Since R3, SET drives both without an inverter in between, with 96 fF from VDD so that it follows a fast re-rise. The hbm bench prints vpeak_first, vpeak_after_release and releases.
+     - hbm at every corner; make crossings at ss, -20 C, best-case passives.
+     - Met. vpeak_after_release 2.63 V at ss_cold, 2.65 V at ss_hot, 2.94 V at the ss, -20 C, best-case crossing, with 6 or 7 releases.
    * - D2
      - release at ff_hot: the rail collapses to about 0.8 V and a force PMOS sized for 1.32 V loses to stage 1.
      - bench measures the wrong thing
      - The force PMOS gate is driven to -1.5 V and the bench prints hold_force_min.
-     - release at every corner.
-     - hold_force_min 1.003 to 1.008. The fast-transistor, worst-case-passive crossing is not run yet (pending: crossings).
+     - release at every corner and at the crossings.
+     - hold_force_min 1.002 to 1.007 at the corners and crossings.
    * - D3
      - hold at ss_cold: taken at the GATE half-point, the pin has risen by the collapsing bus drop and reads above 2.0 V.
      - blocks hold_voltage
      - vhold is the pin voltage when HOLD falls through half the pin voltage. The bench also prints vhold_rail and vpin_gate_half.
      - hold at every corner; tests/test_measure.py holds a waveform whose pin steps up 0.18 V after HOLD falls.
-     - Met. vhold 1.916 V at ss_cold (vpin_gate_half 2.104 V), 1.506 V at ff_hot (1.634 V). The step test passes.
+     - Met. vhold 1.827 V at ss_cold (vpin_gate_half 2.012 V), 1.528 V at ff_hot_wcs. The step test passes.
    * - D4
      - About 70 runs at 2 min each do not fit the CI time on 8 cores.
      - plan contradicts itself
      - Per-run budgets of 1 min for plain decks and 2 min for hbm, set as each bench's minutes.
-     - Run count and run times of the first whole CI run, recorded in the README.
-     - Met. 66 runs for the rows and 8 for the faults, longest 10.1 s (hbm); the whole .ci/run took 47 s on 8 cores.
+     - Run count and run times of the last whole CI run, recorded in the README.
+     - Met. 127 runs for the rows and 10 for the circuit faults, longest 47 s; the whole .ci/run took 5 min 24 s on 8 cores.
    * - D5
      - wakeup at ff_hot: 0.25 V on the clamp gate lets 50 to 250 uA through.
      - erodes the wake-up margin
      - The gate must stay at 0.1 V or less. A 20 kOhm bleed (XRG) holds it while no device has a threshold yet.
      - wakeup at every corner prints gate_max.
-     - Met. gate_max 0.033 V at ff_hot, 0.039 V at ss_cold (0.13 V and 0.23 V before the bleed, see the design notes).
+     - Met. gate_max 0.034 V at ff_hot, 0.040 V at ss_cold and ff_hot_wcs.
    * - D6
      - 2 kV at ss_cold: a static set that only pulls N2 low cycles the clamp around the static set, and the rail reaches 3.9 V.
      - erodes hbm_peak margin
      - The static set also pulls HB low (XSH), which sets the pair, so each re-trigger holds until the pin is under the hold voltage.
      - hbm at ss_cold with vpeak_after_release and vpin_min_retrigger.
-     - Met. vpin_min_retrigger 0.94 V at ss_cold, below the hold voltage, so each re-trigger ran to a release.
+     - Met. vpin_min_retrigger 1.00 V at ss_cold, below the hold voltage, so each re-trigger ran to a release.
    * - D7
      - A three-threshold static set near 2.5 V spreads from 2.14 to 2.86 V with mismatch.
      - erodes the after-release budget
-     - Static set 1.9 V or more at ff_hot, 2.7 V or less at ss_cold, 0.3 V or more above the hold voltage. Two long PMOS diodes with an rhigh load, whose negative temperature coefficient counters the thresholds.
-     - hbm at ss_cold, step at ff_hot with vdd 1.32 V, and the blocks bench (``signoff sim signoff/cenzap.toml blocks --corner C``).
-     - Met at the corners. Static set 2.10 V at ff_hot, 2.58 V at ss_cold; step 21.9 uA at ff_hot, 1.32 V. Mismatch of the static set is not run yet (pending: crossings).
+     - Static set 1.9 V or more at ff_hot, 2.7 V or less at ss_cold, 0.3 V or more above the hold voltage. Two PMOS diodes into an rhigh load, whose negative temperature coefficient counters the thresholds, armed by the latch (R2).
+     - The blocks bench (``signoff sim signoff/cenzap.toml blocks --corner C``, outside CI) on the final layout; hbm at ss_cold; step at every corner with vdd 1.32 V; make crossings.
+     - Met at the corners and crossings. Static set 2.03 V at ff_hot, 2.54 V at ss_cold, 1.89 V at ff_hot_wcs (0.36 V over its hold voltage), 2.69 V at the ss, -20 C, best-case crossing. Its mismatch was not run.
    * - D8
      - A 5 ns set budget at 2.0 V sits at the ss_cold release point, where the pair barely regenerates.
      - plan contradicts itself
      - The set time is budgeted at each corner at the pin voltage of a 2 kV zap, against a third of that corner's detector pulse.
-     - hbm at every corner prints t_hold_ns and t_gate90_ns; hold at ff_hot.
-     - Met. t_hold_ns 2.7 to 3.2 ns against 11 ns or more; t_gate90_ns 4.4 ns at ss_cold.
+     - hbm at every corner prints t_hold_ns, t_hold90_ns and t_gate90_ns; hold at ff_hot.
+     - Met. t_hold90_ns 3.20 to 3.54 ns against 11 ns or more; t_gate90_ns 3.88 ns at ss_cold.
    * - D9
      - A release run whose force collapsed would still report a passing iafter_na.
      - bench measures the wrong thing
      - The release deck prints iafter_na only when hold_force_min is 0.5 or more.
      - The planted fault tests/faults/weak_release_force.patch (a weak force device in a copy) must fail spec:release.
      - Caught in ``signoff run``: the row gives no value at any corner.
+   * - R1
+     - hold at ff, 85 C, worst-case passives: 1.440 V (1.419 to 1.462 V over mismatch); at ss, -20 C, best-case passives 1.976 V. The spread fills the 1.45 to 2.0 V window.
+     - fails hold_voltage
+     - A ratio rail sense: matched rppd stripes divide HOLD by 0.63 onto XNA, a 1/2 um NMOS near its zero-temperature current density, so the hold point is one threshold scaled by a ratio. ff_hot_wcs is a locked corner and hold_voltage_mc_extremes a locked row.
+     - hold at every corner and hold_voltage_mc_extremes in CI; make crossings with 20 samples at ss, -20 C, best-case passives.
+     - Met. 1.528 V (ff_hot_wcs) to 1.827 V (ss_cold) at the corners, 1.916 V at the crossing; over mismatch 1.519 to 1.552 V at ff_hot_wcs, 1.817 to 1.849 V at ss_cold, 1.907 to 1.939 V at the crossing. The nearest end keeps 69 mV (nominal) and 61 mV (mismatch) to its limit. XRH still sets XNA's current from an absolute resistance, worth about 0.09 V between the passive corners.
+   * - R2
+     - The static set's diodes feed an rhigh load at all times: 8.97 nA at tt and 93.1 nA at ff_hot.
+     - departs from the specification's Blocks section
+     - The stack is fed through a PMOS header (XSE) that conducts only while ARMB is low. ARMB is pulled low while HOLD is high and climbs back through XAU (0.5/100 um) against 150 fF, about 2 us after the last set. The divider and XRH draw current only while HOLD is high.
+     - latch_static_current in signoff/cenzap_latch.toml on the extracted latch; standby rows; hbm at every corner for the re-trigger.
+     - Met. 0.162 nA at ff_hot_wcs, 0.0001 to 0.019 nA at the other corners. Standby 0.16 nA at tt and 39 nA at ff_hot. The re-trigger acts in every hbm run.
+   * - R3
+     - 2 kV at ss, -20 C, best-case passives: 3.41 V after the second release, five stages from the set's sense node to GATE.
+     - erodes hbm_peak_stretch
+     - SET drives XSF and XSH directly (SET, N2, GATE), XP2 down to 2 um so that XSF wins, 96 fF from VDD to SET.
+     - hbm at every corner; make crossings.
+     - Met. Worst rail after a release 2.65 V at the corners and 2.94 V at the crossing, under 3.5 V.
+   * - R4
+     - With the 10 ns edge on the rail node the IP draws 58 uA, against 22 uA on the bench.
+     - margin the bench does not show
+     - The step deck keeps the row's stimulus and prints iclamp_stiff_ua, the same step on the rail node itself.
+     - step at every corner.
+     - 22.0 to 22.5 uA on the bench, 59.3 to 61.1 uA with the stiff edge, both under 100 uA.
+   * - R5
+     - Driver and latch devices sit at L 0.45 um, under the rated 0.6 um (NMOS) and 0.5 um (PMOS), with no written reason.
+     - rating
+     - The driver's and the latch's cells each state the reason once: these devices see more than 1.32 V only in a zap, for a few ns at each re-trigger, and longer gates would slow the set and re-trigger.
+     - The cells' comments; the highest rail of hbm at every corner.
+     - Written. The rail stays under 2.65 V at the corners and 2.94 V at the crossings.
 
 The review also raised reading the hold row at the rail node, and that reading was not taken. The hold voltage stays at the IP's pin, because the latch senses the pin and a false trigger dies only if the pin threshold lies above 1.32 V. The hold bench prints vhold_rail beside vhold.
