@@ -2,8 +2,9 @@
 .subckt cenzap_latch VDD VSS HOLD N2
 
 * Every device here sits at L 0.45 um unless its line says otherwise, although the thick-oxide
-* gate is rated 3.3 V only from L 0.6 um (NMOS) and 0.5 um (PMOS). They see 3.0 to 3.4 V only
-* for a few ns at each re-trigger of a zap, and the longer gates would slow the set and re-trigger.
+* gate is rated 3.3 V only from L 0.6 um (NMOS) and 0.5 um (PMOS). They see more than 1.32 V
+* only in a zap, where the clamp holds the pin under 3 V, and longer gates would slow the set
+* and the re-trigger.
 
 * HOLD PAIR
 XPB HOLD HB VDD VDD sg13_hv_pmos w=8u l=0.45u ng=1      ; pull-up on HOLD, 35 times stage 1's NMOS in W/L

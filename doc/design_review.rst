@@ -72,7 +72,7 @@ Findings D1 to D9 come from the review of the plan before design work, which had
      - fails hold_voltage
      - A ratio rail sense: matched rppd stripes divide HOLD by 0.63 onto XNA, a 1/2 um NMOS near its zero-temperature current density, so the hold point is one threshold scaled by a ratio. ff_hot_wcs is a locked corner and hold_voltage_mc_extremes a locked row.
      - hold at every corner and hold_voltage_mc_extremes in CI; make crossings with 20 samples at ss, -20 C, best-case passives.
-     - Met. 1.528 V (ff_hot_wcs) to 1.827 V (ss_cold) at the corners, 1.916 V at the crossing; over mismatch 1.519 to 1.552 V at ff_hot_wcs, 1.817 to 1.849 V at ss_cold, 1.907 to 1.939 V at the crossing. The nearest end keeps 69 mV (nominal) and 61 mV (mismatch) to its limit. XRH still sets XNA's current from an absolute resistance, worth about 0.09 V between the passive corners.
+     - Met. 1.528 V (ff_hot_wcs) to 1.827 V (ss_cold) at the corners, 1.916 V at the crossing; over mismatch 1.519 to 1.552 V at ff_hot_wcs, 1.817 to 1.849 V at ss_cold, 1.907 to 1.939 V at the crossing. The nearest end keeps 78 mV to its limit nominally (ff_hot_wcs) and 61 mV over mismatch (the crossing). XRH still sets XNA's current from an absolute resistance, worth about 0.09 V between the passive corners.
    * - R2
      - The static set's diodes feed an rhigh load at all times: 8.97 nA at tt and 93.1 nA at ff_hot.
      - departs from the specification's Blocks section
@@ -94,7 +94,7 @@ Findings D1 to D9 come from the review of the plan before design work, which had
    * - R5
      - Driver and latch devices sit at L 0.45 um, under the rated 0.6 um (NMOS) and 0.5 um (PMOS), with no written reason.
      - rating
-     - The driver's and the latch's cells each state the reason once: these devices see more than 1.32 V only in a zap, for a few ns at each re-trigger, and longer gates would slow the set and re-trigger.
+     - The driver's and the latch's cells each state the reason once: these devices see more than 1.32 V only in a zap, where the clamp holds the pin under 3 V, and longer gates would slow the set and the re-trigger.
      - The cells' comments; the highest rail of hbm at every corner.
      - Written. The rail stays under 2.65 V at the corners and 2.94 V at the crossings.
 
