@@ -97,6 +97,17 @@ def shapes_of(instance, layer_name):
     return found.transformed(instance.cplx_trans)
 
 
+def mos(layout, pcell, size):  # size: total width and length in um, fingers
+    width, length, fingers = size
+    return device(layout, pcell, w=f"{width}u", l=f"{length}u", ng=str(fingers))
+
+
+def columns(instance):  # Metal1 source and drain columns, left to right
+    layout = instance.cell.layout()
+    bars = [bar.bbox().to_dtype(layout.dbu) for bar in shapes_of(instance, "Metal1").each_merged()]
+    return sorted(bars, key=lambda bar: bar.left)
+
+
 def gate_strap(top, instance, side="top"):
     dbu = top.layout().dbu
     active = shapes_of(instance, "Activ").bbox().to_dtype(dbu)
@@ -211,14 +222,6 @@ def draw_driver(layout):
 
     top = layout.create_cell("cenzap_driver")
 
-    def mos(pcell, size):
-        width, length, fingers = size
-        return device(layout, pcell, w=f"{width}u", l=f"{length}u", ng=str(fingers))
-
-    def columns(instance):
-        bars = [bar.bbox().to_dtype(layout.dbu) for bar in shapes_of(instance, "Metal1").each_merged()]
-        return sorted(bars, key=lambda bar: bar.left)
-
     def finger_centres(instance):
         return sorted(poly.bbox().center().x * layout.dbu for poly in shapes_of(instance, "GatPoly").each_merged())
 
@@ -254,8 +257,8 @@ def draw_driver(layout):
     height = vdd_bottom + rail_width
 
     # STAGE 1, gates on one vertical line
-    p1_cell = mos("pmosHV", stage1_p)
-    n1_cell = mos("nmosHV", stage1_n)
+    p1_cell = mos(layout, "pmosHV", stage1_p)
+    n1_cell = mos(layout, "nmosHV", stage1_n)
     pmos_left = tap_margin + tap_width + tap_clearance
     p1 = place(top, p1_cell, pmos_left, pmos_bottom)
     gate1_x = pmos_left + gate_centre(p1_cell)
@@ -263,16 +266,16 @@ def draw_driver(layout):
 
     # STAGE 2, XP2 above the third XN2 finger so that their drains line up
     stage2_x = max(shapes_of(p1, "Activ").bbox().right, shapes_of(n1, "Activ").bbox().right) * layout.dbu + 0.7
-    n2 = place(top, mos("nmosHV", stage2_n), stage2_x, nmos_bottom)
+    n2 = place(top, mos(layout, "nmosHV", stage2_n), stage2_x, nmos_bottom)
     n2_fingers = finger_centres(n2)
     gate2_x = n2_fingers[min(2, len(n2_fingers) - 1)]
-    p2_cell = mos("pmosHV", stage2_p)
+    p2_cell = mos(layout, "pmosHV", stage2_p)
     p2 = place(top, p2_cell, gate2_x - gate_centre(p2_cell), pmos_bottom)
 
     # STAGE 3
     stage3_x = max(shapes_of(p2, "Activ").bbox().right, shapes_of(n2, "Activ").bbox().right) * layout.dbu + 0.6
-    p3 = place(top, mos("pmosHV", stage3_p), stage3_x, pmos_bottom)
-    n3 = place(top, mos("nmosHV", stage3_n), stage3_x, nmos_bottom)
+    p3 = place(top, mos(layout, "pmosHV", stage3_p), stage3_x, pmos_bottom)
+    n3 = place(top, mos(layout, "nmosHV", stage3_n), stage3_x, nmos_bottom)
     pmos_right = shapes_of(p3, "Activ").bbox().right * layout.dbu
     width = math.ceil((pmos_right + tap_clearance + tap_width + tap_margin) / 0.01) * 0.01
 
@@ -426,14 +429,6 @@ def draw_latch(layout):
 
     top = layout.create_cell("cenzap_latch")
 
-    def mos(pcell, size):
-        width, length, fingers = size
-        return device(layout, pcell, w=f"{width}u", l=f"{length}u", ng=str(fingers))
-
-    def columns(instance):
-        bars = [bar.bbox().to_dtype(layout.dbu) for bar in shapes_of(instance, "Metal1").each_merged()]
-        return sorted(bars, key=lambda bar: bar.left)
-
     def activ(instance):
         return shapes_of(instance, "Activ").bbox().to_dtype(layout.dbu)
 
@@ -465,26 +460,26 @@ def draw_latch(layout):
         return sorted(found, key=lambda head: (head.bottom, head.left))
 
     # NMOS ROW, sources down to VSS
-    fast = place(top, mos("nmosHV", fast_n), 1.7, band_bottom)
-    setter = place(top, mos("nmosHV", set_n), activ(fast).right + nmos_gap, band_bottom)
-    arm = place(top, mos("nmosHV", arm_n), activ(setter).right + nmos_gap, band_bottom)
+    fast = place(top, mos(layout, "nmosHV", fast_n), 1.7, band_bottom)
+    setter = place(top, mos(layout, "nmosHV", set_n), activ(fast).right + nmos_gap, band_bottom)
+    arm = place(top, mos(layout, "nmosHV", arm_n), activ(setter).right + nmos_gap, band_bottom)
 
     # Hold pair and rail sense side by side, all in one orientation
-    keeper = place(top, mos("nmosHV", hold_n), activ(arm).right + nmos_gap, band_bottom)
-    sense = place(top, mos("nmosHV", sense_n), activ(keeper).right + nmos_gap, band_bottom)
-    pull_up_cell = mos("pmosHV", hold_p)
+    keeper = place(top, mos(layout, "nmosHV", hold_n), activ(arm).right + nmos_gap, band_bottom)
+    sense = place(top, mos(layout, "nmosHV", sense_n), activ(keeper).right + nmos_gap, band_bottom)
+    pull_up_cell = mos(layout, "pmosHV", hold_p)
     pull_up_x = activ(sense).right + 2 * well_margin
     pull_up = place(top, pull_up_cell, pull_up_x, arm_well_bottom - well_margin - hold_p[0])
 
     # PMOS hanging from the VDD well
-    header_cell = mos("pmosHV", header_p)
+    header_cell = mos(layout, "pmosHV", header_p)
     header = place(top, header_cell, activ(pull_up).right + nmos_gap, arm_well_bottom - well_margin - header_p[0])
 
     # STACK DIODES
     # Every group in stack_wells shares one n-well, tied below its first diode
     # to that diode's source. XS1 and XS2 are placed for 2 um of p-well between
     # separate wells, which keeps their ties' nBuLay the 3.2 um of NBL.c apart.
-    stack_cell = mos("pmosHV", stack_p)
+    stack_cell = mos(layout, "pmosHV", stack_p)
     tap_y, stack_y = 2.2, 4.2
     stack_1_x = activ(pull_up).right + well_margin + 1.8 + well_margin
     stack_1 = place(top, stack_cell, stack_1_x, stack_y)
@@ -533,7 +528,7 @@ def draw_latch(layout):
     array_right = x - resistor_gap + space_r + width_r
 
     # ARM PMOS along the strip, gate strap below it
-    arm_p_cell = mos("pmosHV", arm_p)
+    arm_p_cell = mos(layout, "pmosHV", arm_p)
     arm_pull = place(top, arm_p_cell, 0.9, arm_well_bottom + well_margin)
     width = math.ceil((max(activ(arm_pull).right + well_margin, array_right) + tap_margin) / 0.01) * 0.01
 
