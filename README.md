@@ -30,7 +30,7 @@ The static set is a stack of two PMOS diodes (XS1, XS2) into an rhigh load, whos
 
 ## Results
 
-Every row of the cenzap specification at the five corners, from the last whole CI run (`bash .ci/run` on a clean clone of commit 90ebaa0, whose `signoff run` of each configuration leaves its report in build/signoff/NAME/report.json and its figures in build/signoff/NAME/spec/values.csv). In every run the detector, driver and latch are their extracted layouts (parasitics "c") and the clamp NMOS is its schematic, as the specification's Flow section asks. signoff labels these figures "on the schematic" because one listed cell, the clamp, has no layout. Mismatch rows run 20 fixed-seed samples.
+Every row of the cenzap specification at the five corners, from the last whole CI run (`bash .ci/run` on a clean clone of commit 90ebaa0, whose `signoff run` of each configuration leaves its report in build/signoff/NAME/report.json and its figures in build/signoff/NAME/spec/values.csv). In every run the detector, driver and latch are their extracted layouts (parasitics "c") and the clamp NMOS is its schematic, as the specification's Flow section asks. signoff's values.csv marks these figures "schematic", and its runs name the clamp as the one cell simulated from its schematic; each run's cells.spice holds the three blocks "extracted by Magic". Mismatch rows run 20 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Status |
 |---|---|---|---|---|---|---|---|
