@@ -14,26 +14,26 @@ XNB HOLD HB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1       ; weak keeper for reset,
 * XNA holds HB low while the divider puts HOLD x 0.63 above its gate voltage at the current
 * that XRH draws. The divider is a ratio, and XNA is long and run near its zero-temperature
 * current density, so the hold point follows one NMOS threshold and not the passives' corner.
-XRA HOLD GS VSS rppd w=0.5u l=9.9u b=10 ps=0.18u         ; 61 kOhm, 11 stripes
-XRB GS VSS VSS rppd w=0.5u l=9.9u b=18 ps=0.18u          ; 104 kOhm, 19 stripes
-XNA HB GS VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-XRH VDD HB VSS rppd w=0.5u l=9.9u b=46 ps=0.18u          ; 260 kOhm, 47 stripes
+XRA HOLD GS VSS rppd w=0.5u l=9.9u b=10 ps=0.18u         ; 61 kOhm, 11 stripes: with XRB puts 0.63 of HOLD on GS
+XRB GS VSS VSS rppd w=0.5u l=9.9u b=18 ps=0.18u          ; 104 kOhm, 19 stripes of the same 9.9 um stripe as XRA
+XNA HB GS VSS VSS sg13_hv_nmos w=1u l=2u ng=1           ; long, so XRH's current sits near its zero-temperature point
+XRH VDD HB VSS rppd w=0.5u l=9.9u b=46 ps=0.18u          ; 260 kOhm, 47 stripes: XNA's current, so its overdrive at the flip
 
 * ARM
 * ARMB falls while the pair is set and climbs back through XAU, which disarms the header about
 * 2 us after the last set on a 1.32 V rail (ff_hot) and sooner on a higher one. XCA keeps
 * ARMB on VDD through a wake-up and holds the header's gate drive through a fast re-rise.
-XAR ARMB HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XAU ARMB HOLD VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1
+XAR ARMB HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1    ; pulls ARMB low while HOLD is high, far stronger than XAU
+XAU ARMB HOLD VDD VDD sg13_hv_pmos w=0.5u l=100u ng=1   ; a trickle that takes about 2 us to lift XCA back to VDD
 XCA VDD ARMB cap_cmim w=10u l=10u                       ; 150 fF
 
 * STATIC SET
-XSE Y0 ARMB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1      ; header, off unless armed
-XS1 Y1 Y1 Y0 Y0 sg13_hv_pmos w=2u l=1u ng=1
-XS2 SET SET Y1 Y1 sg13_hv_pmos w=2u l=1u ng=1           ; own n-well
-XR3 SET VSS VSS rhigh w=0.5u l=9.9u b=18 ps=0.18u        ; 540 kOhm, 19 stripes
+XSE Y0 ARMB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1      ; header, off unless armed, wide so it drops little of the stack
+XS1 Y1 Y1 Y0 Y0 sg13_hv_pmos w=2u l=1u ng=1            ; with XS2 and XSF's threshold, the set near 2.3 V at tt
+XS2 SET SET Y1 Y1 sg13_hv_pmos w=2u l=1u ng=1           ; as XS1, in its own n-well
+XR3 SET VSS VSS rhigh w=0.5u l=9.9u b=18 ps=0.18u        ; 540 kOhm, 19 stripes: the stack's load, microamps at the set
 XC3 VDD SET cap_cmim w=8u l=8u                          ; 96 fF, SET follows a fast re-rise
-XSH HB SET VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1       ; sets the pair
+XSH HB SET VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1       ; sets the pair, many times stronger than XRH
 XSF N2 SET VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1      ; fast path, five times stage 2's PMOS
 
 .ends cenzap_latch

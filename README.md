@@ -22,12 +22,6 @@ A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a
 | VSS | supply | ground |
 | HOLD | inout | latch node; left open in single use, tied between instances that share one trigger, and forced by the release testbench |
 
-## Latch
-
-The hold pair (XPB, XNB) keeps HOLD at the pin while the rail sense lets it. The sense is a divider of matched rppd stripes (XRA over XRB, 0.63 of HOLD) on the gate of XNA, a 1/2 um NMOS run near its zero-temperature current density against a 260 kOhm rppd load (XRH). The hold point is then one NMOS threshold scaled by a resistor ratio, which spreads less over process and passives than the two thresholds in series of the first circuit. The divider and the load draw current only while HOLD is high.
-
-The static set is a stack of two PMOS diodes (XS1, XS2) into an rhigh load, whose output SET drives the N2 pull-down (XSF) and the pair's set device (XSH) directly, so a re-trigger passes three stages (SET, N2, GATE). A PMOS header (XSE) feeds the stack only while ARMB is low. ARMB is pulled low while HOLD is high and climbs back through a 0.5/100 um PMOS (XAU) against a 150 fF MIM, which disarms the stack about 2 us after the last set. A zap's tail is over by then, and on a powered rail the stack is cut off.
-
 ## Results
 
 Every row of the cenzap specification at the five corners, from the last whole CI run (`bash .ci/run` on a clean clone of commit 90ebaa0, whose `signoff run` of each configuration leaves its report in build/signoff/NAME/report.json and its figures in build/signoff/NAME/spec/values.csv). In every run the detector, driver and latch are their extracted layouts (parasitics "c") and the clamp NMOS is its schematic, as the specification's Flow section asks. signoff's values.csv marks these figures "schematic", and its runs name the clamp as the one cell simulated from its schematic; each run's cells.spice holds the three blocks "extracted by Magic". Mismatch rows run 20 fixed-seed samples.
@@ -67,6 +61,12 @@ The crossings of the specification's ranges (ss at -20 and 85 C with best-case p
 | tests/faults/divider_short_leg.patch: XRB drawn and netlisted with 9 stripes instead of 19 | cenzap | spec:hold_voltage | caught (2.195 V at tt in a scratch run of the patched copy) |
 | tests/faults/weak_release_force.patch: the release force sized for a rail that never collapses | cenzap | spec:release | caught (no iafter_na printed) |
 | tests/faults/stack_pmos_shared_well.patch: XS2 drawn in XS1's n-well | cenzap_latch | lvs | caught |
+
+## Latch
+
+The hold pair (XPB, XNB) keeps HOLD at the pin while the rail sense lets it. The sense is a divider of matched rppd stripes (XRA over XRB, 0.63 of HOLD) on the gate of XNA, a 1/2 um NMOS run near its zero-temperature current density against a 260 kOhm rppd load (XRH). The hold point is then one NMOS threshold scaled by a resistor ratio, which spreads less over process and passives than the two thresholds in series of the first circuit. The divider and the load draw current only while HOLD is high.
+
+The static set is a stack of two PMOS diodes (XS1, XS2) into an rhigh load, whose output SET drives the N2 pull-down (XSF) and the pair's set device (XSH) directly, so a re-trigger passes three stages (SET, N2, GATE). A PMOS header (XSE) feeds the stack only while ARMB is low. ARMB is pulled low while HOLD is high and climbs back through a 0.5/100 um PMOS (XAU) against a 150 fF MIM, which disarms the stack about 2 us after the last set. A zap's tail is over by then, and on a powered rail the stack is cut off.
 
 ## Layout
 
