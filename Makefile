@@ -12,7 +12,7 @@ CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_cold,ss_cold_132
 
 .PHONY: typ corners layout picture crossings test
 
-typ:
+typ: layout
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done
 
 corners: layout

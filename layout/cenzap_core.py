@@ -108,6 +108,14 @@ def columns(instance):  # Metal1 source and drain columns, left to right
     return sorted(bars, key=lambda bar: bar.left)
 
 
+def rail_riser(top, column, rail_y, width):  # Metal1 from a source column to a rail
+    x = column.center().x
+    if rail_y < column.bottom:
+        box(top, "Metal1", x - width / 2, rail_y, x + width / 2, column.bottom)
+    else:
+        box(top, "Metal1", x - width / 2, column.top, x + width / 2, rail_y)
+
+
 def gate_strap(top, instance, side="top"):
     dbu = top.layout().dbu
     active = shapes_of(instance, "Activ").bbox().to_dtype(dbu)
@@ -244,11 +252,7 @@ def draw_driver(layout):
 
     def source_ties(instance, rail_y):
         for column in columns(instance)[0::2]:
-            x = column.center().x
-            if rail_y < column.bottom:
-                box(top, "Metal1", x - 0.2, rail_y, x + 0.2, column.bottom)
-            else:
-                box(top, "Metal1", x - 0.2, column.top, x + 0.2, rail_y)
+            rail_riser(top, column, rail_y, 0.4)
 
     nmos_top = nmos_bottom + max(finger_height(stage2_n), finger_height(stage3_n))
     pmos_bottom = nmos_top + channel
@@ -444,13 +448,6 @@ def draw_latch(layout):
         box(top, "Metal1", gate[0] - pad_half, gate[1] - 0.2, gate[0] + pad_half, gate[1] + 0.2)
         link(gate[0], gate[1])
 
-    def to_rail(column, rail_y):
-        x = column.center().x
-        if rail_y < column.bottom:
-            box(top, "Metal1", x - riser_width / 2, rail_y, x + riser_width / 2, column.bottom)
-        else:
-            box(top, "Metal1", x - riser_width / 2, column.top, x + riser_width / 2, rail_y)
-
     def resistor(pcell, stripes, length):
         width, _, space = stripe
         return device(layout, pcell, w=f"{width}u", l=f"{length}u", b=str(stripes - 1), ps=f"{space}u")
@@ -549,10 +546,10 @@ def draw_latch(layout):
         via(top, width / 2, y, "Metal1", "Metal2", rail_vias, 2)
 
     for instance in (fast, setter, arm, keeper, sense):
-        to_rail(columns(instance)[0], vss_top)
+        rail_riser(top, columns(instance)[0], vss_top, riser_width)
     for instance in (pull_up, header):
-        to_rail(columns(instance)[0], vdd_bottom)
-    to_rail(columns(arm_pull)[-1], vdd_bottom)
+        rail_riser(top, columns(instance)[0], vdd_bottom, riser_width)
+    rail_riser(top, columns(arm_pull)[-1], vdd_bottom, riser_width)
 
     # GATE STRAPS
     fast_gate = gate_strap(top, fast, "top")
@@ -711,18 +708,16 @@ def draw_latch(layout):
 def main(argv):
     outdir = argv[1] if len(argv) > 1 else "build/gds"
     os.makedirs(outdir, exist_ok=True)
-    blocks = (("cenzap_detector", "draw_detector"), ("cenzap_driver", "draw_driver"),
-              ("cenzap_latch", "draw_latch"))
-    for name, function in blocks:
-        if function not in globals():
-            continue
+    blocks = (("cenzap_detector", draw_detector), ("cenzap_driver", draw_driver),
+              ("cenzap_latch", draw_latch))
+    for name, draw in blocks:
         layout = db.Layout()
         layout.technology_name = "sg13g2"
         layout.dbu = 0.001
-        cell = globals()[function](layout)
+        cell = draw(layout)
         tops = [top.name for top in layout.top_cells()]
         if tops != [name] or cell.name != name:
-            raise RuntimeError(f"{function} left top cells {tops}")
+            raise RuntimeError(f"{draw.__name__} left top cells {tops}")
         options = db.SaveLayoutOptions()
         options.write_context_info = False
         layout.write(os.path.join(outdir, name + ".gds"), options)
