@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings D1 to D9 come from the review of the plan before design work, which had only the specification and the plan and worked each case by hand at the worst corner. Findings R1 to R5 come from the review of the first whole circuit, which read its netlists and ran scratch copies of its benches at the corners and at six crossings. The plan was changed as stated in each. The results below are from the last whole CI run (``bash .ci/run`` on a clean clone of commit 90ebaa0), in which the detector, driver and latch are their extracted layouts and the clamp NMOS is its schematic, unless another run is named. ``make crossings`` is recorded in the crossings notes.
+Findings D1 to D9 come from the review of the plan before design work, which had only the specification and the plan and worked each case by hand at the worst corner. Findings R1 to R5 come from the review of the first whole circuit, which read its netlists and ran scratch copies of its benches at the corners and at six crossings. The plan was changed as stated in each. The results below are from the first whole CI run of this circuit (``bash .ci/run`` on a clean clone of commit 90ebaa0; three later runs up to commit feeae83 gave the same figures), in which the detector, driver and latch are their extracted layouts and the clamp NMOS is its schematic, unless another run is named. ``make crossings`` is recorded in the crossings notes.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ Findings D1 to D9 come from the review of the plan before design work, which had
      - About 70 runs at 2 min each do not fit the CI time on 8 cores.
      - plan contradicts itself
      - Per-run budgets of 1 min for plain decks and 2 min for hbm, set as each bench's minutes.
-     - Run count and run times of the last whole CI run, recorded in the README.
+     - Run count and run times of the first whole CI run of this circuit, recorded in the README.
      - Met. 127 runs for the rows and 10 for the circuit faults, longest 47 s; the whole .ci/run took 5 min 24 s on 8 cores.
    * - D5
      - wakeup at ff_hot: 0.25 V on the clamp gate lets 50 to 250 uA through.

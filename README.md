@@ -24,7 +24,7 @@ A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a
 
 ## Results
 
-Every row of the cenzap specification at the five corners, from the last whole CI run (`bash .ci/run` on a clean clone of commit 90ebaa0, whose `signoff run` of each configuration leaves its report in build/signoff/NAME/report.json and its figures in build/signoff/NAME/spec/values.csv). In every run the detector, driver and latch are their extracted layouts (parasitics "c") and the clamp NMOS is its schematic, as the specification's Flow section asks. signoff's values.csv marks these figures "schematic", and its runs name the clamp as the one cell simulated from its schematic; each run's cells.spice holds the three blocks "extracted by Magic". Mismatch rows run 20 fixed-seed samples.
+Every row of the cenzap specification at the five corners, from the first whole CI run of this circuit (`bash .ci/run` on a clean clone of commit 90ebaa0, whose `signoff run` of each configuration leaves its report in build/signoff/NAME/report.json and its figures in build/signoff/NAME/spec/values.csv). In every run the detector, driver and latch are their extracted layouts (parasitics "c") and the clamp NMOS is its schematic, as the specification's Flow section asks. signoff's values.csv marks these figures "schematic", and its runs name the clamp as the one cell simulated from its schematic; each run's cells.spice holds the three blocks "extracted by Magic". Mismatch rows run 20 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Status |
 |---|---|---|---|---|---|---|---|
@@ -110,9 +110,9 @@ The latch pull-up against stage 1 at ss_cold (budget: three times stronger) and 
 
 ## CPU time
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 90ebaa0 with an empty HOME, 8 cores) took 5 min 24 s. It ran 127 simulations for the rows: in cenzap.toml hbm 5, hold 65 (5 corners, 20 samples at tt, 20 at each of ss_cold and ff_hot_wcs), wakeup 25, step 10 and release 5, standby 2; detector 5, driver 5 and latch 5 in the blocks' own configurations. The two circuit faults reran their rows at five corners each, 10 runs more, and the layout fault reran the latch's LVS. Times were taken from the time stamps of each run's deck and log under build/signoff, with eight runs side by side: the longest hbm run took 43 s, the longest plain deck 47 s (release under a fault), and the rows' runs added up to 1,610 s. signoff reported 190 s for the rows of cenzap.toml and 58 s for its faults.
+The first whole CI run of this circuit (`bash .ci/run` on a clean clone of commit 90ebaa0 with an empty HOME, 8 cores) took 5 min 24 s. It ran 127 simulations for the rows: in cenzap.toml hbm 5, hold 65 (5 corners, 20 samples at tt, 20 at each of ss_cold and ff_hot_wcs), wakeup 25, step 10 and release 5, standby 2; detector 5, driver 5 and latch 5 in the blocks' own configurations. The two circuit faults reran their rows at five corners each, 10 runs more, and the layout fault reran the latch's LVS. Times were taken from the time stamps of each run's deck and log under build/signoff, with eight runs side by side: the longest hbm run took 43 s, the longest plain deck 47 s (release under a fault), and the rows' runs added up to 1,610 s. signoff reported 190 s for the rows of cenzap.toml and 58 s for its faults.
 
-A second whole CI run on a clean clone of commit 77fce32, after comment and documentation changes and a layout-script change whose drawn geometry is unchanged (checked by XOR of the three GDS files), gave the same figures for every row in 6 min 17 s, and a third on commit e5ea544, after comments beside the latch's devices, gave them again in 6 min 0 s.
+A second whole CI run on a clean clone of commit 77fce32, after comment and documentation changes and a layout-script change whose drawn geometry is unchanged (checked by XOR of the three GDS files), gave the same figures for every row in 6 min 17 s, a third on commit e5ea544, after comments beside the latch's devices, gave them again in 6 min 0 s, and the last, on commit feeae83 after a layout-script change with the same drawn geometry, in 5 min 26 s.
 
 ## Use
 
