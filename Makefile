@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 BENCHES := hbm hold wakeup step release standby blocks
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_cold,ss_cold_132
 
-.PHONY: typ corners layout picture crossings test
+.PHONY: typ corners layout picture crossings hbm-sweep test
 
 typ: layout
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done
@@ -34,6 +34,27 @@ crossings: layout
 	  --out build/crossings/corners | tee build/crossings/corners.log
 	signoff sim build/crossings.toml hold --corner ss_cold_bcs --samples 20 \
 	  --out build/crossings/hold_mc | tee build/crossings/hold_mc.log
+
+# Outside CI: the hbm bench from 0.5 to 4 kV and the model's curve at every
+# corner, into doc/hbm_sweep.rst and doc/hbm_sweep.png. Runs go to build/hbm_sweep/.
+SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs
+SWEEP_LEVELS := 0.5,1,2,3,4
+SWEEP_JOBS ?= 8
+
+# signoff sim also fails when a row misses its 2 kV limit at another level, so
+# its status is dropped here. hbm_sweep.py fails on any run that failed.
+hbm-sweep: layout
+	mkdir -p build/hbm_sweep
+	@start=$$(date +%s); \
+	hbm="signoff sim $(CONFIG) hbm --corner $(SWEEP_CORNERS) --samples 0 --at kv=$(SWEEP_LEVELS) -j $(SWEEP_JOBS) --out build/hbm_sweep/hbm"; \
+	model="signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/hbm_sweep/model"; \
+	echo "$$hbm"; $$hbm 2>&1 | tee build/hbm_sweep/hbm.log; \
+	echo "$$model"; $$model 2>&1 | tee build/hbm_sweep/model.log; \
+	python3 benches/hbm_sweep.py --corners $(SWEEP_CORNERS) --levels $(SWEEP_LEVELS) \
+	  --hbm build/hbm_sweep/hbm --hbm-log build/hbm_sweep/hbm.log \
+	  --model build/hbm_sweep/model --model-log build/hbm_sweep/model.log \
+	  --rst doc/hbm_sweep.rst --png doc/hbm_sweep.png \
+	  --ran "$$hbm" --ran "$$model" --seconds $$(( $$(date +%s) - start ))
 
 test: layout
 	python3 -m pytest -q tests

@@ -7,7 +7,8 @@ cenzap hbm: 2 kV human-body-model zap into the unpowered rail
 .include benches/hbm_source.spice
 
 * ZAP
-XZAP rail 0 hbm_source kv=2
+.param kv=2
+XZAP rail 0 hbm_source kv={kv}
 
 * RAIL
 .include benches/rail.spice
