@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 BENCHES := hbm hold wakeup step release standby blocks
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_cold,ss_cold_132
 
-.PHONY: typ corners layout picture crossings hbm-sweep test
+.PHONY: typ corners layout model picture crossings hbm-sweep test
 
 typ: layout
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done
@@ -20,6 +20,10 @@ corners: layout
 
 layout:
 	$(PYTHON_EXE) layout/cenzap_core.py build/gds
+
+# Block runs, the model and the 2 kV transistor run at every corner
+model: layout
+	CENZAP_MODEL_LEVELS=0.5,1,2,3,4 signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --samples 0 -j 5 --out build/model
 
 # The committed picture of the drawn core
 picture: layout
@@ -47,7 +51,7 @@ hbm-sweep: layout
 	mkdir -p build/hbm_sweep
 	@start=$$(date +%s); \
 	hbm="signoff sim $(CONFIG) hbm --corner $(SWEEP_CORNERS) --samples 0 --at kv=$(SWEEP_LEVELS) -j $(SWEEP_JOBS) --out build/hbm_sweep/hbm"; \
-	model="signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/hbm_sweep/model"; \
+	model="env CENZAP_MODEL_LEVELS=$(SWEEP_LEVELS) signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/hbm_sweep/model"; \
 	echo "$$hbm"; $$hbm 2>&1 | tee build/hbm_sweep/hbm.log; \
 	echo "$$model"; $$model 2>&1 | tee build/hbm_sweep/model.log; \
 	python3 benches/hbm_sweep.py --corners $(SWEEP_CORNERS) --levels $(SWEEP_LEVELS) \

@@ -25,7 +25,7 @@ def parse_row(path, number, fields):
     return row
 
 
-def read_table(path, names=COLUMNS):
+def read_table(path, names=COLUMNS, scale="time"):
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
             lines = [(number, line.split()) for number, line in enumerate(handle, start=1)]
@@ -37,8 +37,8 @@ def read_table(path, names=COLUMNS):
         raise MeasureError(f"{path} is empty")
 
     header = lines[0][1]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: first column is {header[0]!r}, expected 'time'")
+    if header[0] != scale:
+        raise MeasureError(f"{path}: first column is {header[0]!r}, expected {scale!r}")
     for name in names:
         count = header.count(name)
         if count != 1:
@@ -58,7 +58,7 @@ def read_table(path, names=COLUMNS):
     for name, column in table.items():
         if not np.all(np.isfinite(column)):
             raise MeasureError(f"{path}: column {name!r} holds a value that is not finite")
-    if not np.all(np.diff(table["time"]) > 0):
+    if "time" in table and not np.all(np.diff(table["time"]) > 0):
         raise MeasureError(f"{path}: time is not strictly increasing")
     return table
 
