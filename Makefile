@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 BENCHES := hbm hold wakeup step release standby blocks
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_cold,ss_cold_132
 
-.PHONY: typ corners layout model picture crossings hbm-sweep test
+.PHONY: typ corners layout model picture crossings hbm-sweep datasheet test
 
 typ: layout
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done
@@ -59,6 +59,17 @@ hbm-sweep: layout
 	  --model build/hbm_sweep/model --model-log build/hbm_sweep/model.log \
 	  --rst doc/hbm_sweep.rst --png doc/hbm_sweep.png \
 	  --ran "$$hbm" --ran "$$model" --seconds $$(( $$(date +%s) - start ))
+
+# Outside CI: the runs behind the datasheet curves, in build/datasheet/, then
+# the curves. Ramps fast enough to fire the clamp miss the wakeup row, so that
+# run may end with status 1. curves.py still fails on any run without a figure.
+datasheet: JOBS ?= 8
+datasheet: layout
+	signoff sim $(CONFIG) hbm --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs -j $(JOBS) --out build/datasheet/hbm
+	signoff sim $(CONFIG) hold -j $(JOBS) --out build/datasheet/hold
+	signoff sim $(CONFIG) wakeup --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/datasheet/wakeup \
+	  --at tramp=10n,12n,14n,17n,20n,25n,30n,35n,40n,45n,50n,70n,100n,200n,500n,1u,2u || [ $$? -eq 1 ]
+	python3 doc/curves.py build/datasheet doc
 
 test: layout
 	python3 -m pytest -q tests

@@ -6,7 +6,10 @@ cenzap wakeup: power-gated domain wakes from 0 to vdd in 1 us through 10 Ohm
 .include cells/cenzap.spice
 
 * SUPPLY
-VWAKE src 0 PWL(0 0 1u {vdd})
+* The run length stays at 6 us for every ramp, so the longest swept ramp (2 us)
+* still gets 4 us to settle.
+.param tramp=1u
+VWAKE src 0 PWL(0 0 {tramp} {vdd})
 RSRC src rail 10
 
 * RAIL

@@ -1,0 +1,225 @@
+cenzap datasheet
+================
+
+cenzap is a power-rail ESD clamp for a 1.2 V core rail on IHP SG13G2. It holds the rail at 4.0 V or less through a 2 kV human-body-model (HBM) zap, and it stays dark when a power-gated rail wakes up in 1 us or when logic kicks the rail by 200 mV. Every device is thick-oxide (sg13_hv), because every gate sees the clamped rail.
+
+Operation
+---------
+
+A short RC detector (tau near 40 ns) fires a three-stage tapered driver, which turns on a 5,000 um clamp NMOS. The detector pulse is far too short to cover an HBM pulse of about 150 ns, so a CMOS latch keeps HOLD, and with it the clamp gate, high for as long as the VDD pin stays above the hold voltage (1.73 V at tt). The hold voltage lies above the highest supply (1.32 V), so a false trigger on a powered rail cannot hold and dies with the detector pulse. The detector can therefore be 25 times shorter than a 1 us wake-up ramp.
+
+When the pin falls under the hold voltage during a zap, the latch lets go while the clamp still carries several hundred milliamps, and the rail climbs again. A second, higher threshold of the latch (the static set, about 2.3 V at tt) then turns the clamp back on directly. The rest of the pulse is a train of releases and re-triggers between the two thresholds. The static set is armed only for about 2 us after the latch was last set, so the latch draws nothing but leakage while it is reset.
+
+::
+
+               RC               HOLD                 N2               GATE
+    detector ─────► stage 1 ─────────┬──► stage 2 ───────┬──► stage 3 ─────► clamp NMOS
+    (R, C)          (driver)         │    (driver)       │    (driver)       (5,000 um)
+                                     │                   │
+                                ┌────┴───────────────────┴────┐
+                                │ latch: hold pair, ratio rail │
+                                │ sense, armed static set      │
+                                └──────────────────────────────┘
+    Every block sits between VDD and VSS.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - Pin
+     - Direction
+     - Use
+   * - VDD
+     - supply
+     - The protected 1.2 V rail.
+   * - VSS
+     - supply
+     - Ground of the same domain.
+   * - HOLD
+     - inout
+     - The latch node. Leave it open in single use.
+
+Several instances that protect the same rail can share one trigger by tying their HOLD pins together. A zap seen by any detector then turns on every clamp, and every latch holds the common node. Tie HOLD only between instances on the same VDD and VSS, and keep the wire short, because HOLD has to follow the pin within a few nanoseconds of the start of a zap. HOLD must never be driven. A high HOLD turns the clamp on for as long as it is held, which the release testbench uses to force the latch.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Max
+   * - Supply, VDD to VSS
+     - 1.08 V
+     - 1.32 V
+   * - Temperature
+     - -20 C
+     - 85 C
+
+The testbenches place the IP behind a 0.2 Ohm bus resistor on a rail that carries 2 nF of decoupling in series with 0.5 Ohm. Powered benches feed that rail through 10 Ohm. The HBM network is 100 pF and 1.5 kOhm with a 5 ns edge, into the unpowered rail. Clamp current is the whole IP's current at its VDD pin, displacement current included.
+
+Electrical characteristics
+--------------------------
+
+The figures below are those of the last CI run (``bash .ci/run`` on a clean clone of commit feeae83, which ran ``signoff run signoff/cenzap.toml`` and gave the same figures as the first whole run on commit 90ebaa0), as recorded in the Results section of the project overview. In that run the detector, driver and latch are their extracted layouts (capacitance only) and the clamp NMOS is its schematic. signoff labels these figures "schematic" because one cell, the clamp, is simulated from its schematic. Min and max are over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs) and over 20 fixed-seed mismatch samples where the row has them. Typ is the tt corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 10 10 10 14 16
+
+   * - Characteristic
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Netlist
+     - Sign-off rows
+   * - Peak rail voltage, 2 kV HBM, whole run
+     - 4.0 V max
+     - 2.309 V (ff_hot_wcs)
+     - 2.599 V
+     - 2.647 V (ss_hot)
+     - extracted core, clamp schematic
+     - main_tt, hbm_peak
+   * - Peak rail voltage, 2 kV HBM, stretch
+     - 3.5 V max
+     - 2.309 V
+     - 2.599 V
+     - 2.647 V
+     - extracted core, clamp schematic
+     - hbm_peak_stretch
+   * - Hold voltage at the VDD pin, latch set and rail ramped down at 0.1 V/us
+     - 1.45 to 2.0 V
+     - 1.519 V (ff_hot_wcs, mismatch)
+     - 1.735 V
+     - 1.849 V (ss_cold, mismatch)
+     - extracted core, clamp schematic
+     - hold_voltage, hold_voltage_mc, hold_voltage_mc_extremes
+   * - Clamp current, wake-up 0 to 1.32 V in 1 us through 10 Ohm
+     - 1000 uA max
+     - 7.11 uA (ff_hot)
+     - 7.90 uA
+     - 8.94 uA (ss_cold)
+     - extracted core, clamp schematic
+     - wakeup, wakeup_mc
+   * - Clamp current, 200 mV step with 10 ns edges at 1.2 and 1.32 V
+     - 100 uA max
+     - 22.13 uA (ff_hot_wcs)
+     - 22.41 uA
+     - 22.51 uA (ff_hot)
+     - extracted core, clamp schematic
+     - rail_step
+   * - Clamp current from 2 us after a 100 ns forced set, rail fed at 1.32 V
+     - 10,000 nA max
+     - 11 nA (ss_cold)
+     - 93 nA
+     - 380 nA (ff_hot)
+     - extracted core, clamp schematic
+     - release
+   * - Standby current, 1.2 V, 27 C
+     - 50 nA max
+     -
+     - 0.16 nA
+     -
+     - extracted core, clamp schematic
+     - standby_tt
+   * - Standby current, ff, 1.32 V, 85 C
+     - 2,000 nA max, stretch 500 nA
+     -
+     -
+     - 39.3 nA (ff_hot)
+     - extracted core, clamp schematic
+     - standby_ff, standby_ff_stretch
+   * - Model against transistors, peak rail voltage at 2 kV
+     - 10 % max
+     -
+     -
+     -
+     - model
+     - model_agreement
+
+Every row but the model's is met, the two stretch rows included. The step row takes the larger of its two supplies at each corner. Over 20 mismatch samples at tt the hold voltage spans 1.725 to 1.759 V and the wake-up current 7.85 to 7.93 uA.
+
+The crossings of the supply, temperature and passive ranges that the five corners leave out run outside CI (``make crossings``) and are recorded in the crossings notes. Their worst figures are inside every limit but beyond the table above: 2.937 V HBM peak and 1.939 V hold voltage (mismatch included), both at ss, -20 C, best-case passives.
+
+.. admonition:: Model agreement (lands later)
+
+   The model row is still pending, because the Python model and its command bench are not built yet. Its figure, the error of the model's peak rail voltage at 2 kV against the transistor run at each corner, goes in the table above once ``make model`` exists.
+
+Curves
+------
+
+``make datasheet`` makes the runs behind the three curves below into build/datasheet/ and then draws them with doc/curves.py. The PNG files are generated and are not edited by hand. Each curve names its command in its caption. In these runs the detector, driver and latch are their extracted layouts (capacitance only) and the clamp NMOS is its schematic. The runs of ``make datasheet`` gave the same HBM peaks and hold voltages as the CI run in the table above, at every corner and sample.
+
+.. figure:: datasheet_hbm.png
+
+   2 kV HBM at tt and at the corner with the highest peak (ss_hot), first 400 ns. Extracted core, clamp NMOS schematic. From ``signoff sim signoff/cenzap.toml hbm --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs``.
+
+The clamp gate reaches 90 % of the pin 3.8 ns (tt) and 4.0 ns (ss_hot) after the rail starts to rise, and the clamp takes the 1.22 A peak of the zap. The latch then lets go whenever the pin falls under the hold voltage, and the static set turns the clamp back on when the rail climbs again, 7 times at tt and 6 times at ss_hot in the 2 us run. The highest peak follows one of these releases, at 2.60 V at tt and 2.65 V at ss_hot.
+
+.. figure:: datasheet_hold.png
+
+   Hold voltage at the five corners and over 20 mismatch samples at tt, ss_cold and ff_hot_wcs, with the 1.45 to 2.0 V window. Extracted core, clamp NMOS schematic. From ``signoff sim signoff/cenzap.toml hold``, which runs each hold row at its own corners.
+
+The hold voltage spans 1.519 to 1.849 V over corners and mismatch. That leaves 69 mV to the lower limit at ff_hot_wcs and 151 mV to the upper limit at ss_cold. The 20 mismatch samples spread over 32 to 34 mV at each of their corners.
+
+.. figure:: datasheet_wakeup.png
+
+   Largest clamp current during a wake-up from 0 to 1.32 V through 10 Ohm, against the ramp time at the source, at tt, ss_cold and ff_hot. Extracted core, clamp NMOS schematic. From ``signoff sim signoff/cenzap.toml wakeup --corner tt,ss_cold,ff_hot --samples 0 --at tramp=10n,...,2u``, with each run 6 us long.
+
+Ramps of 40 ns or longer keep the current under 1 mA at all three corners. The clamp fires on ramps of 35 ns or less at ff_hot and 17 ns or less at tt, and then draws about 100 mA from the 10 Ohm source. The latch cannot hold at 1.32 V, so the firing is brief. A copy of the ff_hot, 30 ns run with two more measures, run once outside ``make datasheet``, peaks at 111 mA, falls under 1 mA 122 ns after the ramp starts and draws 73 nA from 1 us on. At ss_cold no ramp down to 10 ns fires the clamp. From 50 ns up the clamp gate stays under 0.23 V and the current falls with the ramp rate, as the IP's displacement current does. At 1 us it is 7 to 9 uA, and the specification's 1 us wake-up is 25 times slower than 40 ns, the fastest ramp that stays dark at every corner.
+
+Note that the ramp is set at the source, behind 10 Ohm into 2 nF (a 20 ns time constant). The edge near 40 ns therefore depends on the supply's impedance, and a stiffer supply was not simulated.
+
+.. admonition:: Peak against HBM level (lands later)
+
+   The peak rail voltage against HBM level from 0.5 to 4 kV on transistors (doc/hbm_sweep.png, from ``make hbm-sweep``) goes here. It is not run yet.
+
+Area
+----
+
+The trigger core (detector, driver and latch) is drawn by layout/cenzap_core.py (``make layout``) and is placed as in the picture below, with 2 um between blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Source
+   * - cenzap_detector
+     - 38.0 x 40.5 um
+     - drawn
+   * - cenzap_driver
+     - 36.1 x 38.0 um
+     - drawn
+   * - cenzap_latch
+     - 102.6 x 17.8 um
+     - drawn
+   * - trigger core
+     - 102.6 x 60.3 um
+     - drawn
+   * - clamp NMOS, W 5,000 um, L 0.45 um, 250 fingers of 20 um
+     - 208.3 x 21.0 um, bare device
+     - schematic only, not drawn
+
+The clamp NMOS is not drawn. Its size above is the bounding box of the kit's nmosHV PCell at these parameters, made once outside the flow, without the gate strap, substrate ring and bus wiring that a drawn clamp needs. The clamp's area is therefore not characterised.
+
+.. figure:: core.png
+
+   The drawn trigger core, from ``make picture``.
+
+Not characterised
+-----------------
+
+The following are not covered by any run of this release:
+
+- The clamp NMOS is not drawn. Every figure uses its schematic, so its layout parasitics, its bus resistance beyond the bench's 0.2 Ohm and its substrate ring are not in any figure.
+- No charged-device model (CDM) stress, no latch-up test, and no transmission-line pulse (TLP) curve.
+- HBM is simulated at 2 kV only. The sweep from 0.5 to 4 kV (``make hbm-sweep``) is not run yet, and no level above 4 kV is in its range.
+- Negative HBM (VSS zapped against VDD), which the clamp's drain junction carries, is not simulated.
+- Instances with HOLD tied together are not simulated, so the shared trigger is not characterised.
+- The thick-oxide devices sit at L 0.45 um, although their gates are rated for 3.3 V only from L 0.6 um (NMOS) and 0.5 um (PMOS). In the 2 kV runs the pin reaches 2.64 V and the clamp gate 2.35 V at most, for a few hundred nanoseconds. Oxide lifetime under repeated zaps is not assessed.
