@@ -136,19 +136,22 @@ The figures below are those of the last CI run (``bash .ci/run`` on a clean clon
      - standby_ff, standby_ff_stretch
    * - Model against transistors, peak rail voltage at 2 kV
      - 10 % max
-     -
-     -
-     -
-     - model
+     - 0.18 % (ff_hot_wcs)
+     - 4.79 %
+     - 4.79 % (tt)
+     - model against extracted core, clamp schematic
      - model_agreement
 
-Every row but the model's is met, the two stretch rows included. The step row takes the larger of its two supplies at each corner. Over 20 mismatch samples at tt the hold voltage spans 1.725 to 1.759 V and the wake-up current 7.85 to 7.93 uA.
+Every row is met, the two stretch rows included. The model row's figures come from the model runs of ``make hbm-sweep``; the model misses its 3 % aim at tt and ss_cold (3.04 %). The step row takes the larger of its two supplies at each corner. Over 20 mismatch samples at tt the hold voltage spans 1.725 to 1.759 V and the wake-up current 7.85 to 7.93 uA.
 
 The crossings of the supply, temperature and passive ranges that the five corners leave out run outside CI (``make crossings``) and are recorded in the crossings notes. Their worst figures are inside every limit but beyond the table above: 2.937 V HBM peak and 1.939 V hold voltage (mismatch included), both at ss, -20 C, best-case passives.
 
-.. admonition:: Model agreement (lands later)
+.. _model:
 
-   The model row is still pending, because the Python model and its command bench are not built yet. Its figure, the error of the model's peak rail voltage at 2 kV against the transistor run at each corner, goes in the table above once ``make model`` exists.
+Model
+-----
+
+A Python model (model/cenzap_model.py) predicts the rail voltage through an HBM zap from the HBM network, the rail, the clamp NMOS's measured current against drain and gate voltage, and a trigger core described by its detector time constant, firing level, gate rise, hold voltage, release delay and static set. It carries the latch state, so it reproduces the releases and re-triggers of the transistor runs. Its parameters come only from block runs at the same corner, made by the command bench ``model`` (model/bench.py) through the corner's extracted netlists, and the same run simulates the whole IP at 2 kV on transistors. The model's figures are listed in the table above under model_agreement, and its curve against HBM level is drawn in the next section.
 
 Curves
 ------
@@ -175,9 +178,11 @@ Ramps of 40 ns or longer keep the current under 1 mA at all three corners. The c
 
 Note that the ramp is set at the source, behind 10 Ohm into 2 nF (a 20 ns time constant). The edge near 40 ns therefore depends on the supply's impedance, and a stiffer supply was not simulated.
 
-.. admonition:: Peak against HBM level (lands later)
+.. figure:: hbm_sweep.png
 
-   The peak rail voltage against HBM level from 0.5 to 4 kV on transistors (doc/hbm_sweep.png, from ``make hbm-sweep``) goes here. It is not run yet.
+   Peak rail voltage against HBM level, transistors (points, extracted core, clamp NMOS schematic) and model (lines), at the five corners. From ``make hbm-sweep``, recorded in the HBM sweep notes.
+
+At 3 and 4 kV the first peak is the highest. At 0.5 and 1 kV the highest peak follows a release, because the rail then climbs slowly to the static set. The HBM sweep notes give every peak, the number of releases and the model's figure at each level and corner.
 
 Area
 ----
@@ -219,7 +224,7 @@ The following are not covered by any run of this release:
 
 - The clamp NMOS is not drawn. Every figure uses its schematic, so its layout parasitics, its bus resistance beyond the bench's 0.2 Ohm and its substrate ring are not in any figure.
 - No charged-device model (CDM) stress, no latch-up test, and no transmission-line pulse (TLP) curve.
-- HBM is simulated at 2 kV only. The sweep from 0.5 to 4 kV (``make hbm-sweep``) is not run yet, and no level above 4 kV is in its range.
+- HBM is simulated from 0.5 to 4 kV (``make hbm-sweep``), positive zaps only. No level above 4 kV is in its range.
 - Negative HBM (VSS zapped against VDD), which the clamp's drain junction carries, is not simulated.
 - Instances with HOLD tied together are not simulated, so the shared trigger is not characterised.
 - The thick-oxide devices sit at L 0.45 um, although their gates are rated for 3.3 V only from L 0.6 um (NMOS) and 0.5 um (PMOS). In the 2 kV runs the pin reaches 2.64 V and the clamp gate 2.35 V at most, for a few hundred nanoseconds. Oxide lifetime under repeated zaps is not assessed.

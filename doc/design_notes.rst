@@ -121,3 +121,14 @@ The failures below were met while drawing the detector, driver and latch with th
 - The kit's bent rppd gives different body heights for the same l at different b (11.20, 11.25 and 11.28 um for b = 10, 18 and 46), and its top head clashes with a neighbour at 0.18 um (Sal.e, Rppd.c). The latch's resistor array keeps 1 um between members.
 - In the latch the deck also flagged pSD.b between the resistors' top heads and XAU's pSD, TGO.b between a well tie and the PMOS oxide, NBL.c, NBL.d and NBL.f between the separately tied wells of XS1 and XS2, and M1.d on gate pads that carry a via. Each was cleared in the drawing before the latch passed DRC.
 - The full-length gate strap on XAU (0.5/100 um) added about 2 fF on HOLD, so XAU has a short strap at one end.
+
+Model of the peak rail voltage
+------------------------------
+
+The model (model/cenzap_model.py, fed by the block runs of model/bench.py) went through these failures before it met the model_agreement row at every corner. Each figure below is from ``signoff sim signoff/cenzap.toml model`` on the extracted core with the clamp NMOS as schematic.
+
+- The first cut released the latch about 20 ns early and fired the re-trigger at the static set of a slow ramp (2.29 V at tt), so its 2 kV peak read 2.34 V against 2.60 V on transistors. The hold voltage of a stiff falling ramp depends on the ramp rate, and the transistors re-trigger later after a release than after a rest. The latch block now takes two falling ramps (6 and 2.5 V/us) and solves for a fixed hold voltage and release delay, and a re-trigger block drives the whole IP through 50 Ohm and the bench rail, so that the pin climbs after the release as it does in a zap. The static set of the model is a line in the pin's slope between the slow ramp and that re-trigger.
+- A re-trigger block behind 4 and then 10 Ohm lost current as the pin climbed, and gave a re-trigger level 0.1 V under the zap's. Behind 50 Ohm the source current hardly changes with the pin, as in an HBM source, and the level came within 0.05 V of the zap's at tt.
+- At ff_hot and ff_hot_wcs the driver block found its gate already high before RC was pulled down. A rail climbing past about 2.1 V at 2.5 V/us fires the static set there, and a climb at 12.5 V/us fires it at 1.8 V at tt, through XC3. The driver block now climbs in 1 us and stays at 1.4 and 1.9 V. No supply of the IP climbs that far, so the circuit is unchanged.
+- Extrapolated flat beyond 1.9 V, the firing level let the model's detector fire far too late above it, and a fixed firing delay taken from an RC step on a fixed rail (3.4 ns) put the model's first peak at ff_hot_wcs 0.36 V above the transistors'. The firing level is now a line in the pin, and the firing delay is fitted so that the model's gate reaches 90 % of a rail climbing at 0.4 V/ns, with RC held at ground, as late as the driver block's does.
+- With all five corners side by side and two more workers on the machine, every model run passed its 3 minute budget (driver block 60 s, latch block 48 s, hbm 54 s). A maximum step of 1 ns in the two block decks cut them to 20 s and 11 s with the same figures to four digits, and the model's curve against HBM level is simulated only when ``make model`` or ``make hbm-sweep`` asks for it.

@@ -16,8 +16,8 @@ Findings D1 to D9 come from the review of the plan before design work, which had
    * - D1
      - 2 kV at ss_cold: the latch lets go at the hold voltage with 0.8 A still flowing, the rail jumps 0.4 V and climbs 0.43 V/ns, and a 5 ns set path would let it pass 5 V.
      - blocks hbm_peak
-     - The static set pulls N2 low directly (XSF) and sets the pair (XSH). Since R3, SET drives both without an inverter in between, with 96 fF from VDD so that it follows a fast re-rise. The hbm bench prints vpeak_first, vpeak_after_release and releases.
-     - hbm at every corner; make crossings at ss, -20 C, best-case passives.
+     - The static set pulls N2 low directly (XSF) and sets the pair (XSH). Since R3, SET drives both without an inverter in between, with 96 fF from VDD so that it follows a fast re-rise. The hbm bench prints vpeak_first, vpeak_after_release and releases. The model carries the latch state, its hold voltage and release delay, and its re-trigger level, and the decoupling's jump at each release.
+     - hbm at every corner; make crossings at ss, -20 C, best-case passives; the model bench at every corner (model_agreement) and make hbm-sweep.
      - Met. vpeak_after_release 2.63 V at ss_cold, 2.65 V at ss_hot, 2.94 V at the ss, -20 C, best-case crossing, with 6 or 7 releases.
    * - D2
      - release at ff_hot: the rail collapses to about 0.8 V and a force PMOS sized for 1.32 V loses to stage 1.

@@ -12,10 +12,10 @@ The transistor figures come from the hbm testbench with its level set by the kv 
 
 benches/hbm_sweep.py collected the runs and wrote this page and hbm_sweep.png. ``make hbm-sweep`` ran:
 
-- ``signoff sim signoff/cenzap.toml hbm --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs --samples 0 --at kv=0.5,1,2,3,4 -j 2 --out build/hbm_sweep/hbm``
-- ``signoff sim signoff/cenzap.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs --samples 0 -j 2 --out build/hbm_sweep/model``
+- ``signoff sim signoff/cenzap.toml hbm --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs --samples 0 --at kv=0.5,1,2,3,4 -j 8 --out build/hbm_sweep/hbm``
+- ``env CENZAP_MODEL_LEVELS=0.5,1,2,3,4 signoff sim signoff/cenzap.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs --samples 0 -j 8 --out build/hbm_sweep/model``
 
-The two simulations took 9 min 22 s of wall time.
+The two simulations took 5 min 30 s of wall time.
 
 Results
 -------
@@ -41,215 +41,203 @@ The points are transistors and the lines the model, one colour a corner.
      - 2.261
      - 1.328
      - 4
-     - failed
-     - failed
-     -
+     - 2.369
+     - 6
+     - +4.8 %
    * - tt
      - 1
      - 2.304
      - 1.696
      - 5
-     - failed
-     - failed
-     -
+     - 2.421
+     - 8
+     - +5.1 %
    * - tt
      - 2
      - 2.599
      - 2.340
      - 7
-     - failed
-     - failed
-     -
+     - 2.475
+     - 10
+     - -4.8 %
    * - tt
      - 3
      - 2.950
      - 2.950
      - 7
-     - failed
-     - failed
-     -
+     - 2.946
+     - 9
+     - -0.1 %
    * - tt
      - 4
      - 3.539
      - 3.539
      - 7
-     - failed
-     - failed
-     -
+     - 3.535
+     - 9
+     - -0.1 %
    * - ss_cold
      - 0.5
      - 2.529
      - 1.392
      - 3
-     - failed
-     - failed
-     -
+     - 2.553
+     - 6
+     - +0.9 %
    * - ss_cold
      - 1
      - 2.381
      - 1.757
      - 5
-     - failed
-     - failed
-     -
+     - 2.551
+     - 8
+     - +7.2 %
    * - ss_cold
      - 2
      - 2.630
      - 2.419
      - 7
-     - failed
-     - failed
-     -
+     - 2.550
+     - 9
+     - -3.0 %
    * - ss_cold
      - 3
      - 3.061
      - 3.061
      - 7
-     - failed
-     - failed
-     -
+     - 3.057
+     - 9
+     - -0.1 %
    * - ss_cold
      - 4
      - 3.657
      - 3.657
      - 7
-     - failed
-     - failed
-     -
+     - 3.650
+     - 9
+     - -0.2 %
    * - ss_hot
      - 0.5
      - 2.305
      - 1.447
      - 3
-     - failed
-     - failed
-     -
+     - 2.446
+     - 5
+     - +6.1 %
    * - ss_hot
      - 1
      - 2.372
      - 1.867
      - 5
-     - failed
-     - failed
-     -
+     - 2.547
+     - 7
+     - +7.4 %
    * - ss_hot
      - 2
      - 2.647
      - 2.595
      - 6
-     - failed
-     - failed
-     -
+     - 2.600
+     - 7
+     - -1.8 %
    * - ss_hot
      - 3
      - 3.278
      - 3.278
      - 6
-     - failed
-     - failed
-     -
+     - 3.275
+     - 7
+     - -0.1 %
    * - ss_hot
      - 4
      - 3.881
      - 3.881
      - 6
-     - failed
-     - failed
-     -
+     - 3.876
+     - 7
+     - -0.1 %
    * - ff_hot
      - 0.5
      - 1.982
      - 1.275
      - 4
-     - failed
-     - failed
-     -
+     - 2.171
+     - 6
+     - +9.5 %
    * - ff_hot
      - 1
      - 2.219
      - 1.660
      - 6
-     - failed
-     - failed
-     -
+     - 2.328
+     - 9
+     - +4.9 %
    * - ff_hot
      - 2
      - 2.393
      - 2.309
      - 7
-     - failed
-     - failed
-     -
+     - 2.374
+     - 9
+     - -0.8 %
    * - ff_hot
      - 3
      - 2.907
      - 2.907
      - 7
-     - failed
-     - failed
-     -
+     - 2.902
+     - 9
+     - -0.1 %
    * - ff_hot
      - 4
      - 3.481
      - 3.481
      - 7
-     - failed
-     - failed
-     -
+     - 3.477
+     - 9
+     - -0.1 %
    * - ff_hot_wcs
      - 0.5
      - 1.813
      - 1.275
      - 4
-     - failed
-     - failed
-     -
+     - 1.913
+     - 7
+     - +5.5 %
    * - ff_hot_wcs
      - 1
      - 2.007
      - 1.659
      - 5
-     - failed
-     - failed
-     -
+     - 2.100
+     - 9
+     - +4.6 %
    * - ff_hot_wcs
      - 2
      - 2.309
      - 2.309
      - 6
-     - failed
-     - failed
-     -
+     - 2.304
+     - 9
+     - -0.2 %
    * - ff_hot_wcs
      - 3
      - 2.906
      - 2.906
      - 6
-     - failed
-     - failed
-     -
+     - 2.902
+     - 9
+     - -0.1 %
    * - ff_hot_wcs
      - 4
      - 3.481
      - 3.481
      - 6
-     - failed
-     - failed
-     -
+     - 3.477
+     - 9
+     - -0.1 %
 
 Failures
 --------
 
-A run that failed has no figure. ``make hbm-sweep`` exits non-zero while any run fails.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - HBM (kV)
-     - Netlist
-     - Reason
-   * - tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs
-     - 0.5, 1, 2, 3, 4
-     - model
-     - SIGNOFF ERROR: there is no bench model; there are: hbm, hold, wakeup, step, release, standby, blocks
+Every run finished and was measured.

@@ -40,7 +40,7 @@ Every row of the cenzap specification at the five corners, from the first whole 
 | release: from 2 us after a 100 ns forced set, 1.32 V | 10,000 nA max | 93 nA | 11 nA | 120 nA | 380 nA | 306 nA | met |
 | standby_tt | 50 nA max | 0.16 nA | | | | | met |
 | standby_ff, and its 500 nA stretch | 2,000 nA max | | | | 39.3 nA | | met |
-| model_agreement | 10 % max | | | | | | pending: no model yet |
+| model_agreement: model against transistors, peak at 2 kV | 10 % max | 4.79 % | 3.04 % | 1.77 % | 0.77 % | 0.18 % | met (3 % aim missed at tt and ss_cold); from the model runs of `make hbm-sweep` |
 
 The drawn blocks' own configurations, from the same CI run, each with its block extracted and the others as schematics:
 
@@ -61,6 +61,23 @@ The crossings of the specification's ranges (ss at -20 and 85 C with best-case p
 | tests/faults/divider_short_leg.patch: XRB drawn and netlisted with 9 stripes instead of 19 | cenzap | spec:hold_voltage | caught (2.195 V at tt in a scratch run of the patched copy) |
 | tests/faults/weak_release_force.patch: the release force sized for a rail that never collapses | cenzap | spec:release | caught (no iafter_na printed) |
 | tests/faults/stack_pmos_shared_well.patch: XS2 drawn in XS1's n-well | cenzap_latch | lvs | caught |
+| tests/faults/model_hbm_resistor.patch: the model's HBM series resistor typed as 1 kOhm | cenzap | spec:model_agreement | not yet run in CI |
+
+## Model
+
+model/cenzap_model.py predicts the rail voltage through an HBM zap. The HBM network (100 pF, 1.5 kOhm, 5 ns edge) drives the rail node, which carries the 2 nF decoupling with its 0.5 Ohm and reaches the IP through the 0.2 Ohm bus. The clamp NMOS is its measured current against drain and gate voltage, and the pin is solved from the rail's node equation at each 10 ps step. The trigger core is a set of figures: the detector's time constant, the RC level under which stage 1 fires (a line in the pin), a firing delay and the gate's rise time constant, the hold voltage and the release delay after the pin falls under it, the gate's fall time constant, and the static set as a line in the pin's slope, armed once the latch has been set. The model carries the latch state, so a zap at 2 kV gives a train of releases and re-triggers as on transistors.
+
+Every figure comes from block runs at the same corner, made by one command bench, `model` (model/bench.py), through signoff's header and netlist for that corner, so the drawn blocks are their extracted netlists:
+
+| Block run (model/blocks/) | Figures |
+|---|---|
+| clamp.sp | clamp NMOS current, drain 0 to 8 V by 50 mV, gate 0 to 5 V by 0.25 V |
+| detector.sp | time constant of the step response |
+| driver.sp | firing level at 1.4 and 1.9 V, gate rise into the clamp, and the gate's lag on a 0.4 V/ns rail edge, to which the firing delay is fitted |
+| latch.sp | hold voltage and release delay from falls at 6 and 2.5 V/us, static set on a 4 V/us ramp and its delay on a 0.44 V/ns one |
+| retrigger.sp | pin level and slope at the first re-trigger, the whole IP behind 50 Ohm and the bench rail |
+
+The same run then simulates benches/hbm.sp at 2 kV on transistors and prints peak_error_pct, the model's peak against the transistors' in percent, with both peaks and both release counts. `make model` also draws the model's curve from 0.5 to 4 kV at each corner into build/model. Nothing is shared between runs.
 
 ## Latch
 
@@ -123,28 +140,26 @@ bash .ci/setup && make typ     # installs, then runs every bench at the typical 
 bash .ci/run                   # installs, then passes the tests (make test)
 ```
 
-`make layout` draws the trigger core into build/gds, `make corners` runs the whole sign-off of signoff/cenzap.toml at every corner, and `make crossings` runs the crossings outside CI (doc/crossings.rst). `make picture` redraws doc/core.png. `make test` draws the layout, runs the unit tests (pytest) and `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make layout` draws the trigger core into build/gds, `make corners` runs the whole sign-off of signoff/cenzap.toml at every corner, and `make model` runs the model bench at every corner with the model's curve. Outside CI, `make crossings` runs the crossings (doc/crossings.rst), `make hbm-sweep` runs 0.5 to 4 kV on transistors and the model at every corner (doc/hbm_sweep.rst, doc/hbm_sweep.png, about 6 min on 8 cores), and `make datasheet` makes the runs behind the datasheet's curves and draws them with doc/curves.py (doc/datasheet_*.png, about 12 min at two jobs). `make picture` redraws doc/core.png. `make test` draws the layout, runs the unit tests (pytest) and `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Tools
 
 - ngspice 45 with OSDI, KLayout, Magic, Netgen and the IHP SG13G2 kit under PDK_ROOT, from the machine image. The layout script runs in a Python with the klayout module ($PYTHON_EXE, else python3).
 - signoff, the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-- Python 3 with numpy and pytest (requirements.txt), installed into build/venv by .ci/setup.
+- Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt), installed into build/venv by .ci/setup. The model and the measurements use numpy and scipy, and matplotlib draws the datasheet's curves and the HBM sweep's plot.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE with the reason for each size beside the device |
-| benches/ | ngspice testbenches, the HBM source and its calibration deck, the waveform measurements (measure.py) and the crossing corners |
+| benches/ | ngspice testbenches, the HBM source and its calibration deck, the waveform measurements (measure.py), the HBM sweep's collector (hbm_sweep.py) and the crossing corners |
+| model/ | the model (cenzap_model.py), its block runs (blocks/, blocks.py) and its command bench (bench.py) |
 | layout/ | the klayout.db script that draws the detector, driver and latch, and the script of the core's picture |
 | signoff/ | cenzap.toml (kind models), one analog configuration for each drawn block, the locked limits copies, and the pending list |
-| tests/ | pytest for the measurements and the HBM source, and the planted faults (faults/) |
-| doc/ | the design review table, the design notes, the crossings and the picture of the drawn core |
+| tests/ | pytest for the measurements, the HBM source, the model and the HBM sweep, test inputs (cases/), and the planted faults (faults/) |
+| doc/ | the datasheet and its curves (curves.py), the design review table, the design notes, the crossings, the HBM sweep and the picture of the drawn core |
 
 ## Not done yet
 
-Every item stands in signoff/pending with its reason.
-
-- The Python model, its command bench, the model_agreement row and the model fault.
-- `make hbm-sweep` (0.5 to 4 kV on transistors) and the datasheet.
+signoff/pending is empty: every row of the specification is met at every corner. The model's 3 % aim is not met at every corner (see Results). Not characterised are the drawn clamp NMOS, negative HBM, CDM, latch-up and tied HOLD pins, as the datasheet lists.
