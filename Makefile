@@ -7,7 +7,9 @@ ifndef PYTHON_EXE
 PYTHON_EXE := $(shell command -v python3)
 endif
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
-BENCHES := hbm hold wakeup step release standby blocks
+BENCHES := hbm hold wakeup step release standby blocks model
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs
+LEVELS := 0.5,1,2,3,4
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_cold,ss_cold_132
 
 .PHONY: typ corners layout model picture crossings hbm-sweep datasheet test
@@ -23,7 +25,7 @@ layout:
 
 # Block runs, the model and the 2 kV transistor run at every corner
 model: layout
-	CENZAP_MODEL_LEVELS=0.5,1,2,3,4 signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --samples 0 -j 5 --out build/model
+	CENZAP_MODEL_LEVELS=$(LEVELS) signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j 5 --out build/model
 
 # The committed picture of the drawn core
 picture: layout
@@ -41,8 +43,6 @@ crossings: layout
 
 # Outside CI: the hbm bench from 0.5 to 4 kV and the model's curve at every
 # corner, into doc/hbm_sweep.rst and doc/hbm_sweep.png. Runs go to build/hbm_sweep/.
-SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs
-SWEEP_LEVELS := 0.5,1,2,3,4
 SWEEP_JOBS ?= 8
 
 # signoff sim also fails when a row misses its 2 kV limit at another level, so
@@ -50,11 +50,11 @@ SWEEP_JOBS ?= 8
 hbm-sweep: layout
 	mkdir -p build/hbm_sweep
 	@start=$$(date +%s); \
-	hbm="signoff sim $(CONFIG) hbm --corner $(SWEEP_CORNERS) --samples 0 --at kv=$(SWEEP_LEVELS) -j $(SWEEP_JOBS) --out build/hbm_sweep/hbm"; \
-	model="env CENZAP_MODEL_LEVELS=$(SWEEP_LEVELS) signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/hbm_sweep/model"; \
+	hbm="signoff sim $(CONFIG) hbm --corner $(CORNERS) --samples 0 --at kv=$(LEVELS) -j $(SWEEP_JOBS) --out build/hbm_sweep/hbm"; \
+	model="env CENZAP_MODEL_LEVELS=$(LEVELS) signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(SWEEP_JOBS) --out build/hbm_sweep/model"; \
 	echo "$$hbm"; $$hbm 2>&1 | tee build/hbm_sweep/hbm.log; \
 	echo "$$model"; $$model 2>&1 | tee build/hbm_sweep/model.log; \
-	python3 benches/hbm_sweep.py --corners $(SWEEP_CORNERS) --levels $(SWEEP_LEVELS) \
+	python3 benches/hbm_sweep.py --corners $(CORNERS) --levels $(LEVELS) \
 	  --hbm build/hbm_sweep/hbm --hbm-log build/hbm_sweep/hbm.log \
 	  --model build/hbm_sweep/model --model-log build/hbm_sweep/model.log \
 	  --rst doc/hbm_sweep.rst --png doc/hbm_sweep.png \
@@ -65,7 +65,7 @@ hbm-sweep: layout
 # run may end with status 1. curves.py still fails on any run without a figure.
 datasheet: JOBS ?= 8
 datasheet: layout
-	signoff sim $(CONFIG) hbm --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs -j $(JOBS) --out build/datasheet/hbm
+	signoff sim $(CONFIG) hbm --corner $(CORNERS) -j $(JOBS) --out build/datasheet/hbm
 	signoff sim $(CONFIG) hold -j $(JOBS) --out build/datasheet/hold
 	signoff sim $(CONFIG) wakeup --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/datasheet/wakeup \
 	  --at tramp=10n,12n,14n,17n,20n,25n,30n,35n,40n,45n,50n,70n,100n,200n,500n,1u,2u || [ $$? -eq 1 ]

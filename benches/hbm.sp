@@ -1,4 +1,4 @@
-cenzap hbm: 2 kV human-body-model zap into the unpowered rail
+cenzap hbm: human-body-model zap into the unpowered rail, 2 kV unless kv is set
 .include cells/cenzap_detector.spice
 .include cells/cenzap_driver.spice
 .include cells/cenzap_latch.spice

@@ -34,9 +34,9 @@ Findings D1 to D9 come from the review of the plan before design work, which had
    * - D4
      - About 70 runs at 2 min each do not fit the CI time on 8 cores.
      - plan contradicts itself
-     - Per-run budgets of 1 min for plain decks and 2 min for hbm, set as each bench's minutes.
+     - Per-run budgets of 1 min for plain decks, 2 min for hbm and 3 min for the model, set as each bench's minutes.
      - Run count and run times of the first whole CI run of this circuit, recorded in the README.
-     - Met. 127 runs for the rows and 10 for the circuit faults, longest 47 s; the whole .ci/run took 5 min 24 s on 8 cores.
+     - Met. 127 runs for the rows and 10 for the circuit faults, longest 47 s; the whole .ci/run took 5 min 24 s on 8 cores. With the model (5 runs of 65 to 68 s) and its fault (5 more), the CI run on commit 74b3d0e took 9 min 32 s.
    * - D5
      - wakeup at ff_hot: 0.25 V on the clamp gate lets 50 to 250 uA through.
      - erodes the wake-up margin

@@ -5,8 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from scipy.optimize import brentq
 
 from cenzap_model import Clamp, ModelError, Trigger, edge_gate90

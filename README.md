@@ -24,7 +24,7 @@ A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a
 
 ## Results
 
-Every row of the cenzap specification at the five corners, from the first whole CI run of this circuit (`bash .ci/run` on a clean clone of commit 90ebaa0, whose `signoff run` of each configuration leaves its report in build/signoff/NAME/report.json and its figures in build/signoff/NAME/spec/values.csv). In every run the detector, driver and latch are their extracted layouts (parasitics "c") and the clamp NMOS is its schematic, as the specification's Flow section asks. signoff's values.csv marks these figures "schematic", and its runs name the clamp as the one cell simulated from its schematic; each run's cells.spice holds the three blocks "extracted by Magic". Mismatch rows run 20 fixed-seed samples.
+Every row of the cenzap specification at the five corners, from the first whole CI run of this circuit (`bash .ci/run` on a clean clone of commit 90ebaa0, whose `signoff run` of each configuration leaves its report in build/signoff/NAME/report.json and its figures in build/signoff/NAME/spec/values.csv). In every run the detector, driver and latch are their extracted layouts (parasitics "c") and the clamp NMOS is its schematic, as the specification's Flow section asks. signoff's values.csv marks these figures "schematic", and its runs name the clamp as the one cell simulated from its schematic; each run's cells.spice holds the three blocks "extracted by Magic". Mismatch rows run 20 fixed-seed samples. The model_agreement row, which came with the model, is from the CI run on a clean clone of commit 74b3d0e, which gave every other figure of the table again.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Status |
 |---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Every row of the cenzap specification at the five corners, from the first whole 
 | release: from 2 us after a 100 ns forced set, 1.32 V | 10,000 nA max | 93 nA | 11 nA | 120 nA | 380 nA | 306 nA | met |
 | standby_tt | 50 nA max | 0.16 nA | | | | | met |
 | standby_ff, and its 500 nA stretch | 2,000 nA max | | | | 39.3 nA | | met |
-| model_agreement: model against transistors, peak at 2 kV | 10 % max | 4.79 % | 3.04 % | 1.77 % | 0.77 % | 0.18 % | met (3 % aim missed at tt and ss_cold); from the model runs of `make hbm-sweep` |
+| model_agreement: model against transistors, peak at 2 kV | 10 % max | 4.79 % | 3.04 % | 1.77 % | 0.77 % | 0.18 % | met (3 % aim missed at tt and ss_cold) |
 
 The drawn blocks' own configurations, from the same CI run, each with its block extracted and the others as schematics:
 
@@ -61,7 +61,7 @@ The crossings of the specification's ranges (ss at -20 and 85 C with best-case p
 | tests/faults/divider_short_leg.patch: XRB drawn and netlisted with 9 stripes instead of 19 | cenzap | spec:hold_voltage | caught (2.195 V at tt in a scratch run of the patched copy) |
 | tests/faults/weak_release_force.patch: the release force sized for a rail that never collapses | cenzap | spec:release | caught (no iafter_na printed) |
 | tests/faults/stack_pmos_shared_well.patch: XS2 drawn in XS1's n-well | cenzap_latch | lvs | caught |
-| tests/faults/model_hbm_resistor.patch: the model's HBM series resistor typed as 1 kOhm | cenzap | spec:model_agreement | not yet run in CI |
+| tests/faults/model_hbm_resistor.patch: the model's HBM series resistor typed as 1 kOhm | cenzap | spec:model_agreement | caught in the CI run on commit 74b3d0e: 11.2 to 23.4 % over the five corners |
 
 ## Model
 
@@ -121,13 +121,15 @@ The budgets of the cenzap architecture (section Budgets) with simulated values, 
 | Standby, clamp NMOS | 30 nA at tt, 1.2 uA at ff_hot | 0.13 nA at tt, 33 nA at ff_hot |
 | Standby, trigger core | 10 nA at tt, 0.4 uA at ff_hot | 0.03 nA at tt, 6 nA at ff_hot |
 | Trigger core area | 120 x 120 um or less | 102.6 x 60.3 um |
-| CPU time of one run, one thread | 1 min plain decks, 2 min hbm | 47 s plain decks, 43 s hbm |
+| CPU time of one run, one thread | 1 min plain decks, 2 min hbm, 3 min model | 47 s plain decks, 43 s hbm, 68 s model (CI run on commit 74b3d0e) |
 
 The latch pull-up against stage 1 at ss_cold (budget: three times stronger) and the re-trigger delay from the static set to 1 A (budget: 1.5 ns) are not measured on their own. The hbm runs cover both through the rail after a release. The static set's mismatch was not run, so its 2.7 V budget "mismatch included" is shown at the corners only. HOLD follows the pin from the first instant of a zap through its pull-ups' capacitance, so t_hold_ns (rail start to HOLD above half the pin) reads 0.44 ns at every corner and the set-time budget is held against t_hold90_ns.
 
 ## CPU time
 
 The first whole CI run of this circuit (`bash .ci/run` on a clean clone of commit 90ebaa0 with an empty HOME, 8 cores) took 5 min 24 s. It ran 127 simulations for the rows: in cenzap.toml hbm 5, hold 65 (5 corners, 20 samples at tt, 20 at each of ss_cold and ff_hot_wcs), wakeup 25, step 10 and release 5, standby 2; detector 5, driver 5 and latch 5 in the blocks' own configurations. The two circuit faults reran their rows at five corners each, 10 runs more, and the layout fault reran the latch's LVS. Times were taken from the time stamps of each run's deck and log under build/signoff, with eight runs side by side: the longest hbm run took 43 s, the longest plain deck 47 s (release under a fault), and the rows' runs added up to 1,610 s. signoff reported 190 s for the rows of cenzap.toml and 58 s for its faults.
+
+The CI run on a clean clone of commit 74b3d0e, which added the model bench (5 runs) and the model fault (5 more), took 9 min 32 s with an empty HOME. Each model run took 65 to 68 s (driver block 15 s, latch block 9 s, re-trigger block 4 s, the 2 kV transistor run 33 s and the model 5 s at tt), and signoff reported 251 s for the rows of cenzap.toml and 193 s for its faults.
 
 A second whole CI run on a clean clone of commit 77fce32, after comment and documentation changes and a layout-script change whose drawn geometry is unchanged (checked by XOR of the three GDS files), gave the same figures for every row in 6 min 17 s, a third on commit e5ea544, after comments beside the latch's devices, gave them again in 6 min 0 s, and the last, on commit feeae83 after a layout-script change with the same drawn geometry, in 5 min 26 s.
 
