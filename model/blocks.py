@@ -201,18 +201,19 @@ def retrigger_figures(table):
 def trigger(tau_detector, driver, latch, retrigger):
     rails, gate90 = driver
     rails = sorted(rails.values(), key=lambda figures: figures["supply"])
+    tau_on = tuple((rail["supply"], rail["tau"]) for rail in rails)
     latch = dict(latch)
 
     # The re-trigger's gate crosses half the pin delay_set plus about
     # tau_on * ln 2 after the pin passes the set level at that slope.
-    rise = Trigger.at(tuple((rail["supply"], rail["tau"]) for rail in rails), retrigger["level"]) * math.log(2)
+    rise = Trigger.at(tau_on, retrigger["level"]) * math.log(2)
     v_retrigger = retrigger["level"] - retrigger["slope"] * (latch["delay_set"] + rise)
     latch["v_set"] = ((SET_RAMP_RATE, latch["v_set"]), (retrigger["slope"], v_retrigger))
     core = Trigger(
         tau_detector=tau_detector,
         fire_rc=tuple((rail["supply"], rail["fire_rc"]) for rail in rails),
         delay_on=0.0,
-        tau_on=tuple((rail["supply"], rail["tau"]) for rail in rails),
+        tau_on=tau_on,
         **latch,
     )
     core.delay_on = fit_delay_on(core, gate90)

@@ -138,7 +138,7 @@ class Result:
         self.peak = float(self.rail.max())
 
 
-def solve_pin(network, clamp, gate_v, drive, v_dec):
+def solve_pin(network, clamp, gate_v, drive):
     """Pin voltage from the node equations of the rail and the bus.
 
     drive = (source - body capacitor voltage) / r_body + v_dec / r_dec, and the
@@ -155,6 +155,13 @@ def solve_pin(network, clamp, gate_v, drive, v_dec):
     return pin, current
 
 
+def since(start, condition, time):
+    """When condition became true and has stayed so, or None while it is false."""
+    if not condition:
+        return None
+    return time if start is None else start
+
+
 def simulate(level_v, network, clamp, trigger, stop=2e-6, step=10e-12, record=1):
     """Rail voltage through an HBM zap of level_v into the unpowered rail."""
     count = int(round(stop / step))
@@ -167,18 +174,17 @@ def simulate(level_v, network, clamp, trigger, stop=2e-6, step=10e-12, record=1)
     samples = []
     for index in range(count + 1):
         time = index * step
-        drive = (network.source(level_v, time) - v_body) / network.r_body + v_dec / network.r_dec
-        pin, current = solve_pin(network, clamp, gate, drive, v_dec)
+        source = network.source(level_v, time)
+        drive = (source - v_body) / network.r_body + v_dec / network.r_dec
+        pin, current = solve_pin(network, clamp, gate, drive)
         rail = pin + network.r_bus * current
-        i_body = (network.source(level_v, time) - v_body - rail) / network.r_body
+        i_body = (source - v_body - rail) / network.r_body
 
         # Trigger paths
-        fired = v_rc < Trigger.line(trigger.fire_rc, pin)
-        detector_since = (detector_since if detector_since is not None else time) if fired else None
+        detector_since = since(detector_since, v_rc < Trigger.line(trigger.fire_rc, pin), time)
         slope += ((pin - previous_pin) / step - slope) * step / SLOPE_FILTER
         previous_pin = pin
-        static = armed and pin > Trigger.at(trigger.v_set, slope)
-        set_since = (set_since if set_since is not None else time) if static else None
+        set_since = since(set_since, armed and pin > Trigger.at(trigger.v_set, slope), time)
         on = (detector_since is not None and time - detector_since >= trigger.delay_on) \
             or (set_since is not None and time - set_since >= trigger.delay_set)
 
@@ -187,7 +193,7 @@ def simulate(level_v, network, clamp, trigger, stop=2e-6, step=10e-12, record=1)
         if on and pin > trigger.v_hold:
             latched = armed = True
         if latched:
-            below_since = (below_since if below_since is not None else time) if pin < trigger.v_hold else None
+            below_since = since(below_since, pin < trigger.v_hold, time)
             if below_since is not None and time - below_since >= trigger.delay_off:
                 latched = False
                 below_since = None
