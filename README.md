@@ -129,7 +129,7 @@ The latch pull-up against stage 1 at ss_cold (budget: three times stronger) and 
 
 The first whole CI run of this circuit (`bash .ci/run` on a clean clone of commit 90ebaa0 with an empty HOME, 8 cores) took 5 min 24 s. It ran 127 simulations for the rows: in cenzap.toml hbm 5, hold 65 (5 corners, 20 samples at tt, 20 at each of ss_cold and ff_hot_wcs), wakeup 25, step 10 and release 5, standby 2; detector 5, driver 5 and latch 5 in the blocks' own configurations. The two circuit faults reran their rows at five corners each, 10 runs more, and the layout fault reran the latch's LVS. Times were taken from the time stamps of each run's deck and log under build/signoff, with eight runs side by side: the longest hbm run took 43 s, the longest plain deck 47 s (release under a fault), and the rows' runs added up to 1,610 s. signoff reported 190 s for the rows of cenzap.toml and 58 s for its faults.
 
-The CI run on a clean clone of commit 74b3d0e, which added the model bench (5 runs) and the model fault (5 more), took 9 min 32 s with an empty HOME. Each model run took 65 to 68 s (driver block 15 s, latch block 9 s, re-trigger block 4 s, the 2 kV transistor run 33 s and the model 5 s at tt), and signoff reported 251 s for the rows of cenzap.toml and 193 s for its faults. The last run, on a clean clone of commit 1ce82f2 after a Makefile and comment change, gave the same figures and verdicts in 9 min 28 s.
+The CI run on a clean clone of commit 74b3d0e, which added the model bench (5 runs) and the model fault (5 more), took 9 min 32 s with an empty HOME. Each model run took 65 to 68 s (driver block 15 s, latch block 9 s, re-trigger block 4 s, the 2 kV transistor run 33 s and the model 5 s at tt), and signoff reported 251 s for the rows of cenzap.toml and 193 s for its faults. A run on a clean clone of commit 1ce82f2 after a Makefile and comment change gave the same figures and verdicts in 9 min 28 s, and the last, on commit 1a0e9df after a tidy-up of the model code whose peaks are identical, in 9 min 48 s.
 
 A second whole CI run on a clean clone of commit 77fce32, after comment and documentation changes and a layout-script change whose drawn geometry is unchanged (checked by XOR of the three GDS files), gave the same figures for every row in 6 min 17 s, a third on commit e5ea544, after comments beside the latch's devices, gave them again in 6 min 0 s, and the last, on commit feeae83 after a layout-script change with the same drawn geometry, in 5 min 26 s.
 
