@@ -15,10 +15,16 @@ RSRC src rail 0.1
 .include benches/rail.spice
 
 .save v(rail) v(pin) v(hold) v(xdut.gate)
-.tran 2n 20u
+.tran 10n 20u
 
 .control
+* Only the first release is measured, so the run stops once the gate has
+* fallen after it. A latch that never sets or never releases runs to the end.
+stop when v(xdut.gate) > 1.5
 run
+delete all
+stop when v(xdut.gate) < 0.3
+resume
 set wr_singlescale
 set wr_vecnames
 let rail = v(rail)

@@ -19,7 +19,7 @@ VFORCE force 0 PWL(0 0 10u {vdd} 20u {vdd} 20.001u -1.5 20.1u -1.5 20.101u {vdd}
 XFORCE hold force rail rail sg13_hv_pmos w=20u l=0.45u ng=1
 
 .save v(pin) i(vmeas) v(hold)
-.tran 2n 43u
+.tran 10n 43u
 
 .control
 run

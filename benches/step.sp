@@ -26,7 +26,7 @@ VMEAS_STIFF stiff_bus stiff_pin 0
 XSTIFF stiff_pin 0 stiff_hold cenzap
 
 .save v(pin) i(vmeas) v(xdut.gate) i(vmeas_stiff) v(xstiff.gate)
-.tran 2n 35u
+.tran 10n 35u
 
 .control
 run

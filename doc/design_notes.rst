@@ -132,3 +132,10 @@ The model (model/cenzap_model.py, fed by the block runs of model/bench.py) went 
 - At ff_hot and ff_hot_wcs the driver block found its gate already high before RC was pulled down. A rail climbing past about 2.1 V at 2.5 V/us fires the static set there, and a climb at 12.5 V/us fires it at 1.8 V at tt, through XC3. The driver block now climbs in 1 us and stays at 1.4 and 1.9 V. No supply of the IP climbs that far, so the circuit is unchanged.
 - Extrapolated flat beyond 1.9 V, the firing level let the model's detector fire far too late above it, and a fixed firing delay taken from an RC step on a fixed rail (3.4 ns) put the model's first peak at ff_hot_wcs 0.36 V above the transistors'. The firing level is now a line in the pin, and the firing delay is fitted so that the model's gate reaches 90 % of a rail climbing at 0.4 V/ns, with RC held at ground, as late as the driver block's does.
 - With all five corners side by side and two more workers on the machine, every model run passed its 3 minute budget (driver block 60 s, latch block 48 s, hbm 54 s). A maximum step of 1 ns in the two block decks cut them to 20 s and 11 s with the same figures to four digits, and the model's curve against HBM level is simulated only when ``make model`` or ``make hbm-sweep`` asks for it.
+
+Fault run past its time-out
+---------------------------
+
+The project's CI failed on the commit that closed the model work. Under the divider fault, the hold runs at tt and one other corner had not finished within the deck's 1 minute, so signoff could not count the fault as caught. With the lower leg cut short the latch lets go while the plateau still holds the rail near 2.6 V, the static set fires again at once, and the clamp cycles about every 37 ns until the ramp has brought the rail down to 2.25 V. That run took 47 s at tt on this machine, against 15 s for the sound circuit, and longer on the CI machine.
+
+The hold deck now stops once the gate has fallen after the first release, which is the only one it measures, and the hold, step and release decks take a maximum step of 10 ns in place of 2 ns. Every edge they apply is a breakpoint of its source, so the integrator still resolves it. In ``signoff sim`` at tt the figures moved by 0.15 mV (hold voltage, 1.73479 to 1.73494 V), 0.01 % (step current of the stiff copy) and under 0.01 % (release current), and the runs took 4.7 s (hold), 11.6 s (step, both supplies side by side) and 8.6 s (release). Under the divider fault the hold runs at tt and ss_cold took 17 s side by side and read 2.195 and 2.218 V. The time-outs are unchanged.
