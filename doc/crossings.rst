@@ -34,6 +34,8 @@ The crossings are the corners of the specification's ranges that the five locked
 
 The run below is ``make crossings`` on the commit that drew the latch, with the detector, driver and latch extracted (parasitics "c") and the clamp NMOS as its schematic. It ran ``signoff sim build/crossings.toml hbm hold wakeup release blocks --corner ss_cold_bcs,ss_hot_bcs,ff_cold,ss_cold_132 --samples 0``, then ``signoff sim build/crossings.toml hold --corner ss_cold_bcs --samples 20``. Rows that pin their supply (wakeup, release) ran at 1.32 V, and the hbm and hold benches drive the rail themselves, so ss_cold_132 repeats ss_cold there.
 
+The hold, step and release decks have since taken a 10 ns maximum step, and the hold deck stops after its first release (design notes, Fault run past its time-out). That moved the hold voltage at tt by 0.15 mV, and in the CI run on commit f4e9546 no hold figure of the five locked corners moved by more than one digit in the third decimal. The crossings were not run again on those decks, so the figures below are those of the older decks.
+
 Results
 -------
 

@@ -36,7 +36,7 @@ Findings D1 to D9 come from the review of the plan before design work, which had
      - plan contradicts itself
      - Per-run budgets of 1 min for plain decks, 2 min for hbm and 3 min for the model, set as each bench's minutes.
      - Run count and run times of the first whole CI run of this circuit, recorded in the README.
-     - Met. 127 runs for the rows and 10 for the circuit faults, longest 47 s; the whole .ci/run took 5 min 24 s on 8 cores. With the model (5 runs of 65 to 68 s) and its fault (5 more), the CI run on commit 74b3d0e took 9 min 32 s.
+     - Met. 127 runs for the rows and 10 for the circuit faults, longest 47 s; the whole .ci/run took 5 min 24 s on 8 cores. With the model (5 runs of 65 to 68 s) and its fault (5 more), the CI run on commit 74b3d0e took 9 min 32 s. After the divider fault's hold runs passed their minute on the project's CI machine, the hold deck stops at its first release and three decks take a 10 ns step; on commit f4e9546 the longest plain deck took 18 s and the whole run 9 min 15 s.
    * - D5
      - wakeup at ff_hot: 0.25 V on the clamp gate lets 50 to 250 uA through.
      - erodes the wake-up margin
@@ -72,7 +72,7 @@ Findings D1 to D9 come from the review of the plan before design work, which had
      - fails hold_voltage
      - A ratio rail sense: matched rppd stripes divide HOLD by 0.63 onto XNA, a 1/2 um NMOS near its zero-temperature current density, so the hold point is one threshold scaled by a ratio. ff_hot_wcs is a locked corner and hold_voltage_mc_extremes a locked row.
      - hold at every corner and hold_voltage_mc_extremes in CI; make crossings with 20 samples at ss, -20 C, best-case passives.
-     - Met. 1.528 V (ff_hot_wcs) to 1.827 V (ss_cold) at the corners, 1.916 V at the crossing; over mismatch 1.519 to 1.552 V at ff_hot_wcs, 1.817 to 1.849 V at ss_cold, 1.907 to 1.939 V at the crossing. The nearest end keeps 78 mV to its limit nominally (ff_hot_wcs) and 61 mV over mismatch (the crossing). XRH still sets XNA's current from an absolute resistance, worth about 0.09 V between the passive corners.
+     - Met. 1.528 V (ff_hot_wcs) to 1.827 V (ss_cold) at the corners, 1.916 V at the crossing; over mismatch 1.519 to 1.552 V at ff_hot_wcs, 1.817 to 1.850 V at ss_cold, 1.907 to 1.939 V at the crossing. The nearest end keeps 78 mV to its limit nominally (ff_hot_wcs) and 61 mV over mismatch (the crossing). XRH still sets XNA's current from an absolute resistance, worth about 0.09 V between the passive corners.
    * - R2
      - The static set's diodes feed an rhigh load at all times: 8.97 nA at tt and 93.1 nA at ff_hot.
      - departs from the specification's Blocks section
