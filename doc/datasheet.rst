@@ -142,7 +142,7 @@ The figures below are those of the last CI run (``bash .ci/run`` on a clean clon
      - model against extracted core, clamp schematic
      - model_agreement
 
-Every row is met, the two stretch rows included. The model row's figures come from the CI run on a clean clone of commit 74b3d0e, which gave every other figure of the table again. The hold rows are from the CI run on commit f4e9546, whose hold deck takes a coarser time step; at the digits shown the ss_cold mismatch end moved from 1.849 to 1.850 V, the low end at tt from 1.725 to 1.726 V and ss_hot from 1.784 to 1.785 V. The model misses its 3 % aim at tt (4.79 %) and ss_cold (3.04 %). The step row takes the larger of its two supplies at each corner. Over 20 mismatch samples at tt the hold voltage spans 1.726 to 1.759 V and the wake-up current 7.85 to 7.93 uA.
+Every row is met, the two stretch rows included. The model row's figures come from the CI run on a clean clone of commit 74b3d0e, which gave every other figure of the table again. The hold rows are from the CI run on a clean clone of commit 7d81d71, whose hold deck takes a coarser time step; at the digits shown the ss_cold mismatch end moved from 1.849 to 1.850 V, the low end at tt from 1.725 to 1.726 V and ss_hot from 1.784 to 1.785 V. The model misses its 3 % aim at tt (4.79 %) and ss_cold (3.04 %). The step row takes the larger of its two supplies at each corner. Over 20 mismatch samples at tt the hold voltage spans 1.726 to 1.759 V and the wake-up current 7.85 to 7.93 uA.
 
 The crossings of the supply, temperature and passive ranges that the five corners leave out run outside CI (``make crossings``) and are recorded in the crossings notes. Their worst figures are inside every limit but beyond the table above: 2.937 V HBM peak and 1.939 V hold voltage (mismatch included), both at ss, -20 C, best-case passives.
 

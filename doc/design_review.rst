@@ -36,7 +36,7 @@ Findings D1 to D9 come from the review of the plan before design work, which had
      - plan contradicts itself
      - Per-run budgets of 1 min for plain decks, 2 min for hbm and 3 min for the model, set as each bench's minutes.
      - Run count and run times of the first whole CI run of this circuit, recorded in the README.
-     - Met. 127 runs for the rows and 10 for the circuit faults, longest 47 s; the whole .ci/run took 5 min 24 s on 8 cores. With the model (5 runs of 65 to 68 s) and its fault (5 more), the CI run on commit 74b3d0e took 9 min 32 s. After the divider fault's hold runs passed their minute on the project's CI machine, the hold deck stops at its first release and three decks take a 10 ns step; on commit f4e9546 the longest plain deck took 18 s and the whole run 9 min 15 s.
+     - Met. 127 runs for the rows and 10 for the circuit faults, longest 47 s; the whole .ci/run took 5 min 24 s on 8 cores. With the model (5 runs of 65 to 68 s) and its fault (5 more), the CI run on commit 74b3d0e took 9 min 32 s. After the divider fault's hold runs passed their minute on the project's CI machine, the hold deck stops at its first release and three decks take a 10 ns step; on commit f4e9546 the longest plain deck took 18 s and the whole run 9 min 15 s, and on commit 7d81d71 11 s and 5 min 12 s.
    * - D5
      - wakeup at ff_hot: 0.25 V on the clamp gate lets 50 to 250 uA through.
      - erodes the wake-up margin

@@ -24,7 +24,7 @@ A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a
 
 ## Results
 
-Every row of the cenzap specification at the five corners, from the first whole CI run of this circuit (`bash .ci/run` on a clean clone of commit 90ebaa0, whose `signoff run` of each configuration leaves its report in build/signoff/NAME/report.json and its figures in build/signoff/NAME/spec/values.csv). In every run the detector, driver and latch are their extracted layouts (parasitics "c") and the clamp NMOS is its schematic, as the specification's Flow section asks. signoff's values.csv marks these figures "schematic", and its runs name the clamp as the one cell simulated from its schematic; each run's cells.spice holds the three blocks "extracted by Magic". Mismatch rows run 20 fixed-seed samples. The model_agreement row, which came with the model, is from the CI run on a clean clone of commit 74b3d0e, which gave every other figure of the table again. The hold, step and release rows are from the CI run on a clean clone of commit f4e9546, after those three decks took a coarser time step (see the design notes, Fault run past its time-out). At the digits shown three hold figures moved by one in the last digit, each by under 0.2 mV: 1.785 V at ss_hot, and the ends of two mismatch spreads (1.726 V at tt and 1.850 V at ss_cold).
+Every row of the cenzap specification at the five corners, from the first whole CI run of this circuit (`bash .ci/run` on a clean clone of commit 90ebaa0, whose `signoff run` of each configuration leaves its report in build/signoff/NAME/report.json and its figures in build/signoff/NAME/spec/values.csv). In every run the detector, driver and latch are their extracted layouts (parasitics "c") and the clamp NMOS is its schematic, as the specification's Flow section asks. signoff's values.csv marks these figures "schematic", and its runs name the clamp as the one cell simulated from its schematic; each run's cells.spice holds the three blocks "extracted by Magic". Mismatch rows run 20 fixed-seed samples. The model_agreement row, which came with the model, is from the CI run on a clean clone of commit 74b3d0e, which gave every other figure of the table again. The hold, step and release rows are from the CI run on a clean clone of commit 7d81d71, after those three decks took a coarser time step (see the design notes, Fault run past its time-out); that run gave every other figure of the table again. At the digits shown three hold figures moved by one in the last digit, each by under 0.2 mV: 1.785 V at ss_hot, and the ends of two mismatch spreads (1.726 V at tt and 1.850 V at ss_cold).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,10 +58,10 @@ The crossings of the specification's ranges (ss at -20 and 85 C with best-case p
 
 | Fault | Configuration | Must fail | Result in the CI run |
 |---|---|---|---|
-| tests/faults/divider_short_leg.patch: XRB drawn and netlisted with 9 stripes instead of 19 | cenzap | spec:hold_voltage | caught in the CI run on commit f4e9546: 1.828 to 2.245 V over the five corners, three outside the window |
-| tests/faults/weak_release_force.patch: the release force sized for a rail that never collapses | cenzap | spec:release | caught in the CI run on commit f4e9546: no iafter_na printed at any corner |
+| tests/faults/divider_short_leg.patch: XRB drawn and netlisted with 9 stripes instead of 19 | cenzap | spec:hold_voltage | caught in the CI runs on commits f4e9546 and 7d81d71: 1.828 to 2.245 V over the five corners, three outside the window |
+| tests/faults/weak_release_force.patch: the release force sized for a rail that never collapses | cenzap | spec:release | caught in the CI runs on commits f4e9546 and 7d81d71: no iafter_na printed at any corner |
 | tests/faults/stack_pmos_shared_well.patch: XS2 drawn in XS1's n-well | cenzap_latch | lvs | caught |
-| tests/faults/model_hbm_resistor.patch: the model's HBM series resistor typed as 1 kOhm | cenzap | spec:model_agreement | caught in the CI runs on commits 74b3d0e and f4e9546: 11.2 to 23.4 % over the five corners |
+| tests/faults/model_hbm_resistor.patch: the model's HBM series resistor typed as 1 kOhm | cenzap | spec:model_agreement | caught in the CI runs on commits 74b3d0e, f4e9546 and 7d81d71: 11.2 to 23.4 % over the five corners |
 
 ## Model
 
@@ -121,7 +121,7 @@ The budgets of the cenzap architecture (section Budgets) with simulated values, 
 | Standby, clamp NMOS | 30 nA at tt, 1.2 uA at ff_hot | 0.13 nA at tt, 33 nA at ff_hot |
 | Standby, trigger core | 10 nA at tt, 0.4 uA at ff_hot | 0.03 nA at tt, 6 nA at ff_hot |
 | Trigger core area | 120 x 120 um or less | 102.6 x 60.3 um |
-| CPU time of one run, one thread | 1 min plain decks, 2 min hbm, 3 min model | 18 s plain decks (hold under the divider fault), 49 s hbm, 80 to 86 s model (CI run on commit f4e9546) |
+| CPU time of one run, one thread | 1 min plain decks, 2 min hbm, 3 min model | 18 s plain decks (hold under the divider fault), 49 s hbm, 80 to 86 s model (CI run on commit f4e9546, the slowest of the recorded runs) |
 
 The latch pull-up against stage 1 at ss_cold (budget: three times stronger) and the re-trigger delay from the static set to 1 A (budget: 1.5 ns) are not measured on their own. The hbm runs cover both through the rail after a release. The static set's mismatch was not run, so its 2.7 V budget "mismatch included" is shown at the corners only. HOLD follows the pin from the first instant of a zap through its pull-ups' capacitance, so t_hold_ns (rail start to HOLD above half the pin) reads 0.44 ns at every corner and the set-time budget is held against t_hold90_ns.
 
@@ -131,7 +131,7 @@ The first whole CI run of this circuit (`bash .ci/run` on a clean clone of commi
 
 The CI run on a clean clone of commit 74b3d0e, which added the model bench (5 runs) and the model fault (5 more), took 9 min 32 s with an empty HOME. Each model run took 65 to 68 s (driver block 15 s, latch block 9 s, re-trigger block 4 s, the 2 kV transistor run 33 s and the model 5 s at tt), and signoff reported 251 s for the rows of cenzap.toml and 193 s for its faults. A run on a clean clone of commit 1ce82f2 after a Makefile and comment change gave the same figures and verdicts in 9 min 28 s, and the last, on commit 1a0e9df after a tidy-up of the model code whose peaks are identical, in 9 min 48 s.
 
-The project's own CI then failed on commit 856004c, because two hold runs under the divider fault had not finished within their minute on its machine (47 s at tt here). The hold deck now stops after the first release, and the hold, step and release decks take a 10 ns maximum step. The CI run on a clean clone of commit f4e9546 (empty HOME, 8 cores) passed in 9 min 15 s. signoff reported 166 s for the rows of cenzap.toml and 265 s for its faults. The longest plain deck took 18 s (hold under the divider fault, 11 s without a fault), the longest hbm run 49 s and the model runs 80 to 86 s, with eight runs side by side.
+The project's own CI then failed on commit 856004c, because two hold runs under the divider fault had not finished within their minute on its machine (47 s at tt here). The hold deck now stops after the first release, and the hold, step and release decks take a 10 ns maximum step. The CI run on a clean clone of commit f4e9546 (empty HOME, 8 cores) passed in 9 min 15 s. signoff reported 166 s for the rows of cenzap.toml and 265 s for its faults. The longest plain deck took 18 s (hold under the divider fault, 11 s without a fault), the longest hbm run 49 s and the model runs 80 to 86 s, with eight runs side by side. The last CI run, on a clean clone of commit 7d81d71 after documentation changes, gave every figure of the Results table and caught the same three faults, in 5 min 12 s (empty HOME, 8 cores): 99 s for the rows and 137 s for the faults, the longest plain deck 11 s (hold under the divider fault), hbm 26 s and model 41 to 51 s (times read from the run folders' file dates).
 
 A second whole CI run on a clean clone of commit 77fce32, after comment and documentation changes and a layout-script change whose drawn geometry is unchanged (checked by XOR of the three GDS files), gave the same figures for every row in 6 min 17 s, a third on commit e5ea544, after comments beside the latch's devices, gave them again in 6 min 0 s, and the last, on commit feeae83 after a layout-script change with the same drawn geometry, in 5 min 26 s.
 
