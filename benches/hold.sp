@@ -19,12 +19,16 @@ RSRC src rail 0.1
 
 .control
 * Only the first release is measured, so the run stops once the gate has
-* fallen after it. A latch that never sets or never releases runs to the end.
+* fallen after it. A latch that never sets or never releases runs to the end:
+* resume is only called when the first stop cut the run short, since after a
+* finished run it would start a new one.
 stop when v(xdut.gate) > 1.5
 run
-delete all
-stop when v(xdut.gate) < 0.3
-resume
+if time[length(time)-1] < 19.9e-6
+  delete all
+  stop when v(xdut.gate) < 0.3
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 let rail = v(rail)

@@ -138,4 +138,4 @@ Fault run past its time-out
 
 The project's CI failed on the commit that closed the model work. Under the divider fault, the hold runs at tt and one other corner had not finished within the deck's 1 minute, so signoff could not count the fault as caught. With the lower leg cut short the latch lets go while the plateau still holds the rail near 2.6 V, the static set fires again at once, and the clamp cycles about every 37 ns until the ramp has brought the rail down to 2.25 V. That run took 47 s at tt on this machine, against 15 s for the sound circuit, and longer on the CI machine.
 
-The hold deck now stops once the gate has fallen after the first release, which is the only one it measures, and the hold, step and release decks take a maximum step of 10 ns in place of 2 ns. Every edge they apply is a breakpoint of its source, so the integrator still resolves it. In ``signoff sim`` at tt the figures moved by 0.15 mV (hold voltage, 1.73479 to 1.73494 V), 0.01 % (step current of the stiff copy) and under 0.01 % (release current), and the runs took 4.7 s (hold), 11.6 s (step, both supplies side by side) and 8.6 s (release). Under the divider fault the hold runs at tt and ss_cold took 17 s side by side and read 2.195 and 2.218 V. The time-outs are unchanged.
+The hold deck now stops once the gate has fallen after the first release, which is the only one it measures, and the hold, step and release decks take a maximum step of 10 ns in place of 2 ns. Every edge they apply is a breakpoint of its source, so the integrator still resolves it. In ``signoff sim`` at tt the figures moved by 0.15 mV (hold voltage, 1.73479 to 1.73494 V), 0.01 % (step current of the stiff copy) and under 0.01 % (release current), and the runs took 4.7 s (hold), 11.6 s (step, both supplies side by side) and 8.6 s (release). Under the divider fault the hold runs at tt and ss_cold took 17 s side by side and read 2.195 and 2.218 V. The time-outs are unchanged. The first cut called ``resume`` after every run, and after a run that ran to its end because the latch never set, ngspice started a new run that stopped at once, so the measurement read one sample. ``resume`` now follows only a run cut short by the first stop; a latch that never sets now reads "HOLD set never happens" over the whole 20 us.
