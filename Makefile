@@ -26,7 +26,7 @@ corners: layout
 # Magic cannot extract the reverse path's kit diode, so the project writes its
 # own netlists of the cells that hold it.
 layout:
-	$(PYTHON_EXE) layout/cenzap_core.py build/gds
+	$(PYTHON_EXE) layout/cenzap.py build/gds
 	$(PYTHON_EXE) layout/extract_own.py build/gds build/extracted_own cenzap_reverse cenzap
 	$(PYTHON_EXE) layout/write_lef.py build/gds/cenzap.gds cenzap build/lef/cenzap.lef
 

@@ -81,7 +81,7 @@ The static set is a stack of two PMOS diodes (XS1, XS2) into an rhigh load, whos
 
 ## Layout
 
-layout/cenzap_core.py, one klayout.db script, places the kit's PCells and writes build/gds/CELL.gds for each leaf and for the macro, cenzap (`make layout`). It then writes the project's own netlists of the cells with the kit's ESD diode (layout/extract_own.py, Magic plus the diode) and the macro's LEF (layout/write_lef.py, Magic), and prints the zap path's metal resistance from the drawn straps and vias: 0.043 Ohm through the clamp, 0.118 Ohm through the reverse path. Every strap on both paths is held to a pulse rating for 2.67 A for 200 ns, written beside it. No GDS is committed.
+The layout scripts place the kit's PCells with klayout.db, one file a block as in cells/ (layout/cenzap_detector.py, cenzap_driver.py, cenzap_latch.py, cenzap_clamp.py with the zap path's resistance, cenzap_reverse.py), the shared rules, helpers and pulse ratings in layout/common.py, and the macro in layout/cenzap.py, which writes build/gds/CELL.gds for each leaf and for the macro, cenzap (`make layout`). It then writes the project's own netlists of the cells with the kit's ESD diode (layout/extract_own.py, Magic plus the diode) and the macro's LEF (layout/write_lef.py, Magic), and prints the zap path's metal resistance from the drawn straps and vias: 0.043 Ohm through the clamp, 0.118 Ohm through the reverse path. Every strap on both paths is held to a pulse rating for 2.67 A for 200 ns, written beside it. No GDS is committed.
 
 | Cell | Size | Placed in the macro at |
 |---|---|---|
@@ -122,7 +122,7 @@ bash .ci/run                   # installs, then passes the tests (make test)
 | cells/ | one block a file, hand-written SPICE with the reason for each size beside the device |
 | benches/ | ngspice testbenches, the HBM source and its calibration deck, the waveform measurements (measure.py), the HBM sweep's collector (hbm_sweep.py) and the crossing corners |
 | model/ | the model (cenzap_model.py), its block runs (blocks/, blocks.py) and its command bench (bench.py) |
-| layout/ | the klayout.db script that draws every leaf and the macro, the own-netlist writer for the cells with the kit's ESD diode (extract_own.py) and the LEF writer (write_lef.py), both through one Magic batch runner (magic_batch.py), and the scripts of the pictures |
+| layout/ | the klayout.db scripts that draw every leaf and the macro, one file a block with the shared rules in common.py, the own-netlist writer for the cells with the kit's ESD diode (extract_own.py) and the LEF writer (write_lef.py), both through one Magic batch runner (magic_batch.py), and the scripts of the pictures |
 | signoff/ | cenzap.toml (kind models), one analog configuration for each drawn block, the locked limits copies, and the pending list |
 | tests/ | pytest for the measurements, the HBM source, the model and the HBM sweep, test inputs (cases/), and the planted faults (faults/) |
 | doc/ | the datasheet and its curves (curves.py), the design review table, the design notes, the crossings, the HBM sweep and the pictures of the drawn core and macro |
