@@ -26,7 +26,8 @@ corners: layout
 # Magic cannot extract the reverse path's kit diode, so the project writes its
 # own netlists of the cells that hold it.
 layout:
-	$(PYTHON_EXE) layout/cenzap.py build/gds
+	mkdir -p build
+	$(PYTHON_EXE) layout/cenzap.py build/gds | tee build/layout.log
 	$(PYTHON_EXE) layout/extract_own.py build/gds build/extracted_own cenzap_reverse cenzap
 	$(PYTHON_EXE) layout/write_lef.py build/gds/cenzap.gds cenzap build/lef/cenzap.lef
 
@@ -55,7 +56,8 @@ crossings: layout
 	  --out build/crossings/static_set_mc | tee build/crossings/static_set_mc.log
 
 # Outside CI: the hbm bench from 0.5 to 4 kV and the model's curve at every
-# corner, into doc/hbm_sweep.rst and doc/hbm_sweep.png. Runs go to build/hbm_sweep/.
+# corner, into doc/hbm_sweep.rst and doc/hbm_sweep.png, each peak beside it
+# with the zap path's metal drop from make layout. Runs go to build/hbm_sweep/.
 SWEEP_JOBS ?= 8
 
 # signoff sim also fails when a row misses its 2 kV limit at another level, so
@@ -69,7 +71,7 @@ hbm-sweep: layout
 	echo "$$model"; $$model 2>&1 | tee build/hbm_sweep/model.log; \
 	python3 benches/hbm_sweep.py --corners $(CORNERS) --levels $(LEVELS) --negative=$(NEGATIVE_LEVELS) \
 	  --hbm build/hbm_sweep/hbm --hbm-log build/hbm_sweep/hbm.log \
-	  --model build/hbm_sweep/model --model-log build/hbm_sweep/model.log \
+	  --model build/hbm_sweep/model --model-log build/hbm_sweep/model.log --layout-log build/layout.log \
 	  --rst doc/hbm_sweep.rst --png doc/hbm_sweep.png \
 	  --ran "$$hbm" --ran "$$model" --seconds $$(( $$(date +%s) - start ))
 

@@ -23,6 +23,7 @@ class SweepError(Exception):
 @dataclass
 class Point:
     peak: float = None
+    current: float = None
     first: float = None
     releases: int = None
     failure: str = ""
@@ -124,9 +125,9 @@ def transistor_point(folder, failure):
 
     # A negative zap has no latch figures; its peak is the rail's largest magnitude.
     if "releases" not in figures:
-        return Point(peak=float(abs(table["rail"]).max()))
-    return Point(peak=float(table["rail"].max()), first=float(figures["vpeak_first"]),
-                 releases=int(figures["releases"]))
+        return Point(peak=float(abs(table["rail"]).max()), current=float(abs(table["iclamp"]).max()))
+    return Point(peak=float(table["rail"].max()), current=float(table["iclamp"].max()),
+                 first=float(figures["vpeak_first"]), releases=int(figures["releases"]))
 
 
 def transistor_points(folder, log, corners, levels):
@@ -206,7 +207,27 @@ def model_points(folder, log, corners, levels):
     return points
 
 
+# ZAP PATH METAL
+
+def zap_path_ohm(path):
+    """The clamp's zap path resistance that make layout printed."""
+    try:
+        text = Path(path).read_text(encoding="utf-8", errors="replace")
+    except OSError as error:
+        raise SweepError(f"cannot read the layout log {path}: {error.strerror}") from None
+    found = re.findall(r"^cenzap_clamp: zap path metal ([0-9.]+) Ohm", text, flags=re.M)
+    if len(found) != 1:
+        raise SweepError(f"{path}: {len(found)} lines give the clamp's zap path metal, expected one")
+    return float(found[0])
+
+
 # DOCUMENT
+
+def with_drop(point, ohm):
+    if point.peak is None or point.current is None:
+        return None
+    return point.peak + point.current * ohm
+
 
 def volts(value):
     return "failed" if value is None else f"{value:.3f}"
@@ -270,6 +291,10 @@ def document(args, transistors, model, negative, picture):
         "(model_curve.csv in each corner's run folder).",
         "",
         "- Peak is the highest rail voltage over the whole run.",
+        "- Peak current is the highest current into the IP's VDD pin.",
+        f"- Peak plus metal adds the drop of that current in the zap path's metal inside the IP, "
+        f"{args.zap_ohm:.3f} Ohm as make layout computed it from the drawn geometry with the maximum sheet "
+        "and cut resistances. No simulation includes that metal, because extraction gives capacitance only.",
         "- First peak is the highest rail voltage before the first release.",
         f"- Releases count the times HOLD fell through half the pin voltage while the pin was above {PIN_MIN:g} V.",
         "- Model against transistors is the model's peak less the transistors' peak, over the transistors' peak.",
@@ -284,13 +309,14 @@ def document(args, transistors, model, negative, picture):
     lines += ["", "Results", "-------", "",
               f".. image:: {picture}", "   :alt: Peak rail voltage against HBM level at each corner", "",
               "The points are transistors and the lines the model, one colour a corner.", ""]
-    header = ["Corner", "HBM (kV)", "Peak (V)", "First peak (V)", "Releases",
+    header = ["Corner", "HBM (kV)", "Peak (V)", "Peak current (A)", "Peak plus metal (V)", "First peak (V)", "Releases",
               "Model peak (V)", "Model releases", "Model against transistors"]
     rows = []
     for corner in args.corners:
         for level in args.levels:
             circuit, curve = transistors[(corner, level)], model[(corner, level)]
-            rows.append([corner, f"{level:g}", volts(circuit.peak), volts(circuit.first), count(circuit.releases),
+            rows.append([corner, f"{level:g}", volts(circuit.peak), volts(circuit.current),
+                         volts(with_drop(circuit, args.zap_ohm)), volts(circuit.first), count(circuit.releases),
                          volts(curve.peak), count(curve.releases), difference(curve, circuit)])
     lines += list_table(header, rows)
 
@@ -300,9 +326,11 @@ def document(args, transistors, model, negative, picture):
                   "powered, so the figure is the rail's largest voltage in magnitude, on transistors alone "
                   "(the model covers positive zaps only). The crosses in the picture are these peaks at the "
                   "level's magnitude.", ""]
-        rows = [[corner, f"{level:g}", volts(negative[(corner, level)].peak)]
+        rows = [[corner, f"{level:g}", volts(negative[(corner, level)].peak),
+                 volts(negative[(corner, level)].current)]
                 for corner in args.corners for level in args.negative]
-        lines += list_table(["Corner", "HBM (kV)", "Largest rail voltage in magnitude (V)"], rows)
+        lines += list_table(["Corner", "HBM (kV)", "Largest rail voltage in magnitude (V)",
+                             "Largest current in magnitude (A)"], rows)
 
     failures = failure_rows(args.corners, args.levels, [(TRANSISTORS, transistors), (MODEL, model)])
     if args.negative:
@@ -366,6 +394,7 @@ def parse(argv):
                         help="negative HBM levels in kV, run on transistors alone")
     parser.add_argument("--model", required=True, help="--out folder of signoff sim for the model bench")
     parser.add_argument("--model-log", required=True, help="what that signoff sim printed")
+    parser.add_argument("--layout-log", required=True, help="what make layout printed")
     parser.add_argument("--rst", required=True)
     parser.add_argument("--png", required=True)
     parser.add_argument("--ran", action="append", default=[], help="a command that made the runs")
@@ -379,6 +408,11 @@ def main(argv):
     args.negative = sorted(args.negative, reverse=True)
     if any(level >= 0 for level in args.negative):
         print("hbm_sweep: --negative takes negative levels only", file=sys.stderr)
+        return 2
+    try:
+        args.zap_ohm = zap_path_ohm(args.layout_log)
+    except SweepError as error:
+        print(f"hbm_sweep: {error}", file=sys.stderr)
         return 2
     transistors = transistor_points(args.hbm, args.hbm_log, args.corners, args.levels)
     negative = transistor_points(args.hbm, args.hbm_log, args.corners, args.negative)

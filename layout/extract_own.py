@@ -1,9 +1,8 @@
 import math
 import os
 import re
+import shlex
 import sys
-
-import klayout.db as db
 
 import magic_batch
 
@@ -85,6 +84,8 @@ def schematic_nets(cell):
 # GEOMETRY
 
 def flat_regions(gds, cell):
+    import klayout.db as db  # the tests of the netlist steps run without klayout
+
     layout = db.Layout()
     layout.read(gds)
     top = layout.cell(cell)
@@ -135,6 +136,84 @@ def unbend(words, bodies):
     return kept + [f"l={stripe:.6g}u", f"b={count}", f"ps={space:.6g}u"]
 
 
+# RESISTOR BODIES
+# Magic gives each poly resistor's body a node of its own that only
+# capacitors touch, so the netlist has no DC path to it and every operating
+# point fails. Each body's capacitance goes to its resistor's two terminals,
+# half to each. A half that would join a terminal to itself is dropped.
+
+def ext_hierarchy(folder, cell):
+    """Union of the merged node names of cell and its children, and each
+    poly resistor as (body, first terminal, second terminal), all flat names."""
+    parent = {}
+
+    def find(name):
+        while parent.get(name, name) != name:
+            name = parent[name]
+        return name
+
+    resistors = []
+
+    def walk(definition, prefix, depth):
+        path = os.path.join(folder, definition + ".ext")
+        if depth > 20 or not os.path.exists(path):
+            raise SystemExit(f"extract_own: no extraction file {path}")
+        for line in open(path):
+            words = shlex.split(line)
+            if words[:1] == ["use"]:
+                walk(words[1], prefix + words[2] + "/", depth + 1)
+            elif words[:1] == ["merge"]:
+                first, second = find(prefix + words[1]), find(prefix + words[2])
+                if first != second:
+                    parent[first] = second
+            elif words[:2] == ["device", "rsubckt"] and words[2] in ("rppd", "rhigh"):
+                nodes = [word for word in words[3:] if word.endswith("#") or word == "sub!"]
+                if len(nodes) != 4:
+                    raise SystemExit(f"extract_own: cannot read the resistor in {path}: {line.strip()}")
+                resistors.append(tuple(prefix + node for node in nodes[1:]))
+
+    walk(cell, "", 0)
+    return find, resistors
+
+
+def fold_bodies(body, folder, cell, ports):
+    find, resistors = ext_hierarchy(folder, cell)
+    on_devices = {word for words in body if words[0][0] in "Xx" for word in words[1:] if "=" not in word}
+    on_devices |= set(ports)
+    net_of = {find(word): word for word in on_devices}
+    terminals = {}
+    for resistor_body, first, second in resistors:
+        ends = (net_of.get(find(first)), net_of.get(find(second)))
+        if None in ends:
+            raise SystemExit(f"extract_own: the resistor of body {resistor_body} has a terminal on no device net")
+        terminals[resistor_body] = ends
+
+    folded = []
+    for words in body:
+        if words[0][0] not in "Cc":
+            folded.append(words)
+            continue
+        name, ends, farads = words[0], words[1:3], value(words[3])
+        if all(end in on_devices for end in ends):
+            folded.append(words)
+            continue
+        choices = []
+        for end in ends:
+            if end in on_devices:
+                choices.append([(end, 1.0)])
+            elif end in terminals:
+                choices.append([(terminal, 0.5) for terminal in terminals[end]])
+            else:
+                raise SystemExit(f"extract_own: node {end} touches only capacitors and is no resistor body")
+        index = 0
+        for first, first_share in choices[0]:
+            for second, second_share in choices[1]:
+                if first != second:
+                    folded.append([f"{name}_{index}", first, second, f"{farads * first_share * second_share * 1e15:.6g}f"])
+                    index += 1
+    return folded
+
+
 # NETLIST
 
 def own_netlist(gds, cell, folder):
@@ -145,8 +224,8 @@ def own_netlist(gds, cell, folder):
         raise SystemExit(f"extract_own: {cell} draws {markers} kit ESD devices, the table lists {len(esd)}")
     bodies = bends(region(*POLY_RESISTOR))
 
-    body = top_circuit(run_magic(gds, cell, folder), cell)
     ports, nets = schematic_ports(cell), schematic_nets(cell)
+    body = fold_bodies(top_circuit(run_magic(gds, cell, folder), cell), folder, cell, ports)
 
     # Nets that Magic names after a child's port take the top cell's name,
     # as long as one net alone claims it.

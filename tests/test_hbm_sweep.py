@@ -49,7 +49,7 @@ def hbm_table(first_peak, later_peak, released=True, polarity=1):
                                           (79.9, 0.2), (80.1, 0.9), (100, 0.9)])
     if polarity < 0:
         rail, pin, gate = -rail, -pin, -gate
-    columns = [time, rail, pin, np.zeros_like(time), ratio * pin, gate, set_vdd, set_hold]
+    columns = [time, rail, pin, 0.4 * rail, ratio * pin, gate, set_vdd, set_hold]
     lines = [" time rail pin iclamp hold gate set_vdd set_hold"]
     lines += [" " + " ".join(f"{value:.10e}" for value in row) for row in np.column_stack(columns)]
     return "\n".join(lines) + "\n"
@@ -244,10 +244,15 @@ def test_model_failed_in_signoff_is_not_read(tmp_path):
 
 # DOCUMENT
 
+LAYOUT_LOG = "cenzap_clamp: zap path metal 0.050 Ohm (VDD 0.020, VSS 0.030)\ncenzap: 80.00 x 179.61 um\n"
+
+
 def run_script(tmp_path, model_log=CASES / "model.log"):
     folder, log = hbm_sweep_folder(tmp_path)
+    layout_log = tmp_path / "layout.log"
+    layout_log.write_text(LAYOUT_LOG)
     command = [sys.executable, str(SCRIPT), "--corners", ",".join(CORNERS), "--levels", "4,0.5,1,2,3",
-               "--hbm", str(folder), "--hbm-log", str(log),
+               "--hbm", str(folder), "--hbm-log", str(log), "--layout-log", str(layout_log),
                "--model", str(CASES / "model"), "--model-log", str(model_log),
                "--rst", str(tmp_path / "doc" / "hbm_sweep.rst"), "--png", str(tmp_path / "doc" / "hbm_sweep.png"),
                "--ran", "signoff sim hbm -j 2", "--seconds", "125"]
@@ -283,7 +288,9 @@ def test_document_and_picture(tmp_path):
             first, later = transistor_peaks(corner, level)
             model_peak, model_releases = CASE_MODEL[corner][level]
             error = 100 * (model_peak - max(first, later)) / max(first, later)
-            assert rows[(corner, f"{level:g}")] == [f"{max(first, later):.3f}", f"{first:.3f}", "2",
+            peak = max(first, later)
+            assert rows[(corner, f"{level:g}")] == [f"{peak:.3f}", f"{0.4 * peak:.3f}", f"{peak * 1.02:.3f}",
+                                                   f"{first:.3f}", "2",
                                                    f"{model_peak:.3f}", str(model_releases), f"{error:+.1f} %"]
     order = [key for key in rows if key[0] != "Corner"]
     assert order == [(corner, f"{level:g}") for corner in CORNERS for level in LEVELS]
@@ -302,7 +309,7 @@ def test_failures_written_then_nonzero(tmp_path):
     rows = table_rows(text)
     assert rows[-1] == ["tt, ss_cold", "0.5, 1, 2, 3, 4", "model",
                         "SIGNOFF ERROR: there is no bench model; there are: hbm, hold"]
-    assert [row[5] for row in rows[1:11]] == ["failed"] * 10
+    assert [row[7] for row in rows[1:11]] == ["failed"] * 10
     assert "exits non-zero" in text
 
 
@@ -312,9 +319,22 @@ def test_failures_written_then_nonzero(tmp_path):
     ["--corners", ""],
 ])
 def test_bad_arguments_fail(tmp_path, argv):
-    base = ["--corners", "tt", "--levels", "1", "--hbm", "h", "--hbm-log", "h.log", "--model", "m",
+    base = ["--corners", "tt", "--levels", "1", "--hbm", "h", "--hbm-log", "h.log", "--layout-log", "l.log", "--model", "m",
             "--model-log", "m.log", "--rst", str(tmp_path / "a.rst"), "--png", str(tmp_path / "a.png")]
     with pytest.raises(SystemExit) as caught:
         hbm_sweep.main(base + argv)
     assert caught.value.code == 2
     assert not (tmp_path / "a.rst").exists()
+
+
+@pytest.mark.parametrize("text", ["", "cenzap_clamp: zap path metal 0.05 Ohm\ncenzap_clamp: zap path metal 0.06 Ohm\n"])
+def test_layout_log_without_one_zap_path_line_fails(tmp_path, text):
+    log = tmp_path / "layout.log"
+    log.write_text(text)
+    with pytest.raises(hbm_sweep.SweepError, match="zap path metal"):
+        hbm_sweep.zap_path_ohm(log)
+
+
+def test_missing_layout_log_fails(tmp_path):
+    with pytest.raises(hbm_sweep.SweepError, match="cannot read the layout log"):
+        hbm_sweep.zap_path_ohm(tmp_path / "layout.log")
