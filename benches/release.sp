@@ -1,4 +1,4 @@
-cenzap release: latch forced set for 100 ns on a rail fed at vdd through 10 Ohm
+cenzap release: latch forced set for 100 ns on a rail fed at vdd through rsrc
 .include cells/cenzap_detector.spice
 .include cells/cenzap_driver.spice
 .include cells/cenzap_latch.spice
@@ -7,8 +7,11 @@ cenzap release: latch forced set for 100 ns on a rail fed at vdd through 10 Ohm
 .include cells/cenzap.spice
 
 * SUPPLY
+* Set rsrc to 1m for a stiff supply (the bus alone). ngspice turns a zero
+* resistor into 1 pOhm with a warning, and 1 mOhm is small beside the bus.
+.param rsrc=10
 VSUP src 0 PWL(0 0 10u {vdd})
-RSRC src rail 10
+RSRC src rail {rsrc}
 
 * RAIL
 .include benches/rail.spice
