@@ -15,7 +15,7 @@ CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_cold,ss_cold_132
 
 TLP_AMPS := 0.1,0.2,0.3,0.5,0.7,1,1.33,1.6,2,2.5,3
 
-.PHONY: typ corners layout model picture crossings hbm-sweep tlp datasheet test
+.PHONY: typ corners layout model picture crossings hbm-sweep tlp datasheet overvoltage test
 
 typ: layout
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt; done
@@ -88,6 +88,14 @@ datasheet: layout tlp
 	signoff sim $(CONFIG) wakeup --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/datasheet/wakeup \
 	  --at tramp=10n,12n,14n,17n,20n,25n,30n,35n,40n,45n,50n,70n,100n,200n,500n,1u,2u || [ $$? -eq 1 ]
 	python3 doc/curves.py build/datasheet doc
+
+# Outside CI: the lowest supply at which a forced set holds, at every corner
+# with the bus alone, 1 Ohm and 10 Ohm, into doc/overvoltage.rst. Runs go to
+# build/overvoltage/.
+overvoltage: JOBS ?= 3
+overvoltage: layout
+	python3 benches/overvoltage.py --corners $(CORNERS) --sources 0.001,1,10 --jobs $(JOBS) \
+	  --out build/overvoltage --rst doc/overvoltage.rst
 
 test: layout
 	python3 -m pytest -q tests
