@@ -219,3 +219,17 @@ The first reverse path carried the diode's combs up on the PCell's own spines. B
 
 - Cause: the spines are 3.6 um wide, and nearly all of the substrate diode's current leaves through the n-well ring, which the PCell connects on Metal1 alone.
 - Fix: a Metal1 frame on the ring, brought up through Metal2 to Metal5 over the PAD spine, in bands above and below the ring and in a strip along the edge facing the clamp; VSS fingers widened, under Metal3 to Metal5 plates, every cut on one grid. The cell grew to 22.3 x 46.1 um. The worst cut array is now VSS Via2 (1,822 cuts) at 91 % of its rating, the path's metal 0.118 Ohm, half of it the clamp's VSS TopMetal1 stripes, which keeps it over 0.1 Ohm. The clamp's pin strip starts at x 3.7 um, and the VDD sense line taps the plane at the pin. The script now stops on any reverse-path cut array past its rating.
+
+Floating resistor bodies in the macro's own netlist
+---------------------------------------------------
+
+Every run of the whole macro started from a failed operating point. ngspice found a singular matrix at the first of the latch's divider stripes, and dynamic gmin, true gmin and source stepping all failed, so the run went on from the transient fallback.
+
+- Cause: Magic gives the body of each poly resistor a node of its own, with its capacitance to the resistor's heads, its neighbours and the metal above, and no device touches it. The macro's own netlist (layout/extract_own.py) kept 34 such nodes. signoff's own extraction of the leaves has none.
+- A first fold that took a body's resistor from the nets its capacitors reach was ambiguous for every body, since the divider's stripes reach each other's heads and the rails.
+- Fix: the writer reads Magic's extraction files, follows every merge down the hierarchy to the flat nets, and gives each body's capacitance to its resistor's two terminals, half to each. The half that would join a terminal to itself is dropped (18 fF of 2,660 fF in the macro). The macro's hbm run at tt now has no fallback in its log, and tests/test_extract_own.py checks the fold on a small Magic netlist.
+
+LEF pins without a direction
+----------------------------
+
+Magic's lef write gave HOLD no DIRECTION or USE, so a flow that ties off unconnected inputs could have tied HOLD to VSS and kept every latch on that net from holding. The LEF writer now sets HOLD to INOUT and SIGNAL, VDD and VSS to INOUT with POWER and GROUND, reads the written LEF back and stops on any pin that differs (tests/test_lef.py).
