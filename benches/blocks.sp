@@ -34,7 +34,7 @@ XSET set_vdd 0 set_hold cenzap
 * that sweep, divided by stage 1's current out of HOLD at the same voltage.
 VFIRE fire_vdd 0 1.32
 VLAG fire_vdd fire_rc 0
-XFDRIVER fire_vdd 0 fire_rc fire_hold_driver fire_n2 fire_gate cenzap_driver
+XFDRIVER fire_vdd 0 fire_rc fire_hold_driver fire_n2 fire_gate fire_vdd 0 cenzap_driver
 XFLATCH fire_vdd 0 fire_hold_latch fire_n2 cenzap_latch
 VFDRIVER fire_hold fire_hold_driver 0
 VFLATCH fire_hold fire_hold_latch 0

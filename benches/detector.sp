@@ -16,7 +16,7 @@ XDET vdd 0 rc cenzap_detector
 * The driver, latch and clamp run from their own copy of the step, so that
 * stage 1 loads RC as in the IP while the clamp current stays out of the bus.
 VLOAD load 0 PWL(0 0 0.1n 1.2)
-XDRIVER load 0 rc hold n2 gate cenzap_driver
+XDRIVER load 0 rc hold n2 gate load 0 cenzap_driver
 XLATCH load 0 hold n2 cenzap_latch
 XCLAMP load 0 gate cenzap_clamp
 

@@ -23,7 +23,7 @@ VSET set_vdd 0 PWL(0 0 0.5u 1.0 1.0u 1.0 2.0u 3.2)
 VSETFORCE set_force 0 PWL(0 1.0 0.8u 1.0 0.801u -1.5 0.85u -1.5 0.851u 3.2)
 XSETFORCE set_hold set_force set_vdd set_vdd sg13_hv_pmos w=20u l=0.45u ng=1
 XSETDETECTOR set_vdd 0 set_rc cenzap_detector
-XSETDRIVER set_vdd 0 set_rc set_hold set_n2 set_gate cenzap_driver
+XSETDRIVER set_vdd 0 set_rc set_hold set_n2 set_gate set_vdd 0 cenzap_driver
 XSETLATCH set_vdd 0 set_hold set_n2 cenzap_latch
 XSETCLAMP set_vdd 0 set_gate cenzap_clamp
 

@@ -15,7 +15,7 @@ CCORE core_vdd 0 2n
 
 * IP AROUND THE LATCH
 XDETECTOR core_vdd 0 rc cenzap_detector
-XDRIVER core_vdd 0 rc hold n2 gate cenzap_driver
+XDRIVER core_vdd 0 rc hold n2 gate core_vdd 0 cenzap_driver
 XCLAMP core_vdd 0 gate cenzap_clamp
 XLATCH latch_vdd 0 hold n2 cenzap_latch
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from common import (
-    CONT, CONT_TO_ACTIV, CUT_OHM, METAL1_ENDCAP, METAL1_TO_ACTIV_END, SHEET_OHM, ZAP_AMPS, box, columns,
+    CONT, CONT_TO_ACTIV, CUT_OHM, METAL1_ENDCAP, METAL1_TO_ACTIV_END, SHEET_OHM, ZAP_AMPS, ZAP_BUDGET, box, columns,
     cut_array, cut_rating, device, gate_strap, label, line_rating, merge_thick_oxide, mos, parallel,
     place, plane, shapes_of, snap, spread
 )
@@ -288,7 +288,9 @@ def draw_clamp(layout):
     vdd = sum(value for (net, _), value in parts.items() if net == "VDD")
     vss = sum(value for (net, _), value in parts.items() if net == "VSS")
     name, worst = max(loads, key=lambda load: load[1])
-    print(f"cenzap_clamp: zap path metal {vdd + vss:.3f} Ohm (VDD {vdd:.3f}, VSS {vss:.3f})")
+    verdict = "over" if vdd + vss > ZAP_BUDGET else "within"
+    print(f"cenzap_clamp: zap path metal {vdd + vss:.3f} Ohm (VDD {vdd:.3f}, VSS {vss:.3f}), {verdict} its "
+          f"{ZAP_BUDGET} Ohm budget")
     print(f"cenzap_clamp: at {ZAP_AMPS} A for 200 ns the most loaded is {name}, {100 * worst:.0f} % of its rating")
     if worst > 1:
         raise RuntimeError(f"{name} is too small for {ZAP_AMPS} A")

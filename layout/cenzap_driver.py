@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from common import (
-    box, columns, device, gate_strap, label, layer, merge_thick_oxide, mos, place, rail_riser,
+    box, columns, cut_array, device, gate_strap, label, layer, merge_thick_oxide, mos, place, rail_riser,
     shapes_of, via
 )
 
@@ -21,11 +21,15 @@ def draw_driver(layout):
     bleed = (0.5, 5.73, 5, 0.18)   # w, l of one stripe, bends, stripe space: 38 um of rppd
 
     # floor plan
-    vss_top = 1.5
-    nmos_bottom = 2.0
+    rail_width = 3.0          # every rail, so that stage 3's rails hold the macro's via stacks
+    vss_top = rail_width
+    nmos_bottom = vss_top + 0.5
     channel = 3.5             # NMOS Activ top to PMOS Activ bottom, the gate straps' room
     rail_gap = 0.5            # PMOS Activ top to the VDD rail
-    rail_width = 2.0
+    well_margin = 0.7         # XP2 Activ to the edge of VDD's n-well, past the PCell's 0.62 um
+    well_gap = 2.2            # p-well between VDD's and VDD3's n-wells, with their taps' nBuLay (NBL.d)
+    strip_inset = 1.3         # n-well edge at the gap to its top tap's Activ, for NBL.c
+    rail_split = 0.6          # between a rail of stages 1 and 2 and one of stage 3
     tap_margin = 0.3          # cell edge to a tap's Activ
     tap_width = 1.0
     tap_clearance = 1.0       # PMOS Activ to the n-well tap columns, past the oxide
@@ -84,8 +88,13 @@ def draw_driver(layout):
     p2_cell = mos(layout, "pmosHV", stage2_p)
     p2 = place(top, p2_cell, gate2_x - gate_centre(p2_cell), pmos_bottom)
 
-    # STAGE 3
-    stage3_x = max(shapes_of(p2, "Activ").bbox().right, shapes_of(n2, "Activ").bbox().right) * layout.dbu + 0.6
+    # STAGE 3 in its own n-well on VDD3, with a tie column on each side
+    p2_right = shapes_of(p2, "Activ").bbox().right * layout.dbu
+    n2_right = shapes_of(n2, "Activ").bbox().right * layout.dbu
+    well_right = p2_right + well_margin
+    well3_left = well_right + well_gap
+    column3_x = well3_left + tap_margin
+    stage3_x = max(column3_x + tap_width + tap_clearance, n2_right + 1.0 + rail_split)
     p3 = place(top, mos(layout, "pmosHV", stage3_p), stage3_x, pmos_bottom)
     n3 = place(top, mos(layout, "nmosHV", stage3_n), stage3_x, nmos_bottom)
     pmos_right = shapes_of(p3, "Activ").bbox().right * layout.dbu
@@ -100,27 +109,33 @@ def draw_driver(layout):
                    key=lambda head: head.left)
 
     # RAILS AND TAPS
-    box(top, "Metal1", 0, 0, width, vss_top)
-    box(top, "Metal1", 0, vdd_bottom, width, height)
-    box(top, "Metal2", 0, 0, width, vss_top)
-    box(top, "Metal2", 0, vdd_bottom, width, height)
-    tap_cell = device(layout, "ptap1", w=f"{width - 2 * tap_margin:.2f}u", l="0.78u")
+    # VDD and VSS feed stages 1 and 2 on the left, VDD3 and VSS3 stage 3 on
+    # the right. Every ptap lies on VSS, because Magic makes the substrate one
+    # node: XN3 is within LU.b's 20 um of the VSS strip's end.
+    vss_end = (n2_right + stage3_x - rail_split) / 2
+    vdd_end = well_right + (well_gap - rail_split) / 2
+    rails = {"VSS": (0, 0, vss_end, vss_top), "VSS3": (vss_end + rail_split, 0, width, vss_top),
+             "VDD": (0, vdd_bottom, vdd_end, height), "VDD3": (vdd_end + rail_split, vdd_bottom, width, height)}
+    for name, (x1, y1, x2, y2) in rails.items():
+        for metal in ("Metal1", "Metal2"):
+            box(top, metal, x1, y1, x2, y2)
+        cut_array(top, "Via1", (x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1), 0.22, 0.29)
+    tap_cell = device(layout, "ptap1", w=f"{vss_end - 2 * tap_margin:.2f}u", l="0.78u")
     place(top, tap_cell, tap_margin, (vss_top - 0.78) / 2)
-    well_cell = device(layout, "ntap1", w=f"{width - 2 * tap_margin:.2f}u", l="1u")
-    place(top, well_cell, tap_margin, vdd_bottom + (rail_width - 1.0) / 2)
-    box(top, "NWell", 0, pmos_bottom - 1.5, width, height)
+    for x1, x2 in ((tap_margin, well_right - strip_inset), (well3_left + strip_inset, width - tap_margin)):
+        well_cell = device(layout, "ntap1", w=f"{x2 - x1:.2f}u", l="1u")
+        place(top, well_cell, x1, vdd_bottom + (rail_width - 1.0) / 2)
+    box(top, "NWell", 0, pmos_bottom - 1.5, well_right, height)
+    box(top, "NWell", well3_left, pmos_bottom - 1.5, width, height)
 
-    # Well tie columns on both sides, so every PMOS lies within LU.a's 20 um.
-    # They stop short of the top tap because the kit's taps carry nBuLay,
-    # whose pieces must be 1.5 um apart (NBL.b).
+    # Well tie columns, so every PMOS lies within LU.a's 20 um. They stop
+    # short of the top tap because the kit's taps carry nBuLay, whose pieces
+    # must be 1.5 um apart (NBL.b).
     column_length = pmos_top - pmos_bottom - 1.0
     column_cell = device(layout, "ntap1", w=f"{tap_width}u", l=f"{column_length:.2f}u")
-    for x in (tap_margin, width - tap_margin - tap_width):
+    for x in (tap_margin, column3_x, width - tap_margin - tap_width):
         place(top, column_cell, x, pmos_bottom)
         box(top, "Metal1", x + 0.13, pmos_bottom + column_length - 0.5, x + tap_width - 0.13, vdd_bottom)
-    rail_vias = int((width - 1.0 + 0.22) // via_pitch)
-    for y in (vss_top / 2, vdd_bottom + rail_width / 2):
-        via(top, width / 2, y, "Metal1", "Metal2", rail_vias, 2)
 
     for instance in (n1, n2, n3):
         source_ties(instance, vss_top)
@@ -196,6 +211,8 @@ def draw_driver(layout):
     # RAIL LABELS
     label(top, "Metal1", "VSS", 0.1, vss_top / 2)
     label(top, "Metal1", "VDD", 0.1, vdd_bottom + rail_width / 2)
+    label(top, "Metal1", "VSS3", width - 0.1, vss_top / 2)
+    label(top, "Metal1", "VDD3", width - 0.1, vdd_bottom + rail_width / 2)
 
     merge_thick_oxide(top)
     return top

@@ -163,14 +163,24 @@ def merge_thick_oxide(cell):
     cell.shapes(layer(layout, "ThickGateOx")).insert(merged)
 
 
-# Kit figures of the zap path, typical values of the SG13G2 process
-# specification: sheet resistances (section 2.13), contact and via
-# resistances (2.14), metal and isolator thicknesses (2.16).
-SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
-             "TopMetal1": 0.018, "TopMetal2": 0.011}
+# METAL AND CUT RESISTANCE
+# Every computed resistance takes the maximum figures of the SG13G2 process
+# specification: sheet resistances (section 2.13) and contact and via
+# resistances (section 2.14). The kit's technology LEF of the standard-cell
+# library (sg13g2_tech.lef, RESISTANCE RPERSQ and RESISTANCE of each layer)
+# gives the same figures.
+SHEET_OHM = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103,
+             "TopMetal1": 0.021, "TopMetal2": 0.0145}
+CUT_OHM = {"Cont": 22.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0, "TopVia2": 2.2}
+
+# Typical figures of the same sections, with the metal thicknesses of
+# section 2.16, for the pulse rating alone
+TYPICAL_SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+                     "TopMetal1": 0.018, "TopMetal2": 0.011}
+TYPICAL_CUT_OHM = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2,
+                   "TopVia2": 1.1}
 METAL_UM = {"Metal1": 0.42, "Metal2": 0.49, "Metal3": 0.49, "Metal4": 0.49, "Metal5": 0.49,
             "TopMetal1": 2.0, "TopMetal2": 3.0}
-CUT_OHM = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
 CUT_SIZE = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42,
             "TopVia2": 0.9}
 CUT_HEIGHT = {"Cont": 0.64, "Via1": 0.54, "Via2": 0.54, "Via3": 0.54, "Via4": 0.54, "TopVia1": 0.85,
@@ -189,19 +199,24 @@ CUT_HEIGHT = {"Cont": 0.64, "Via1": 0.54, "Via2": 0.54, "Via3": 0.54, "Via4": 0.
 # 2.7 um/A of TopMetal1 and 1.7 um/A of TopMetal2, and per cut 1.1 mA a
 # contact, 1.6 mA a Via1 to Via4, 9 mA a TopVia1 and 50 mA a TopVia2. The
 # vias take aluminium's heat capacity, the lower of Al and W.
+# The bound takes the typical resistances, since only they come with the
+# thicknesses that hold the heat. The maximum figures would put up to 2.2
+# times the heat into a cut (Via1 to Via4, 20 against 9 Ohm), which the factor
+# of six between the 100 K allowed and the melting rise still covers.
 ZAP_AMPS = 2.67            # 4 kV HBM peak
+ZAP_BUDGET = 0.1           # Ohm of metal from the VDD pin to the VSS pin
 ZAP_SECONDS = 200e-9
 HEAT_CAPACITY = 2.42e-12   # J/(um3 K)
 HEAT_RISE = 100.0          # K
 
 
 def line_rating(metal):  # A per um of width
-    return math.sqrt(HEAT_CAPACITY * HEAT_RISE * METAL_UM[metal] / (SHEET_OHM[metal] * ZAP_SECONDS))
+    return math.sqrt(HEAT_CAPACITY * HEAT_RISE * METAL_UM[metal] / (TYPICAL_SHEET_OHM[metal] * ZAP_SECONDS))
 
 
 def cut_rating(cut):  # A per cut
     volume = CUT_SIZE[cut] ** 2 * CUT_HEIGHT[cut]
-    return math.sqrt(HEAT_CAPACITY * HEAT_RISE * volume / (CUT_OHM[cut] * ZAP_SECONDS))
+    return math.sqrt(HEAT_CAPACITY * HEAT_RISE * volume / (TYPICAL_CUT_OHM[cut] * ZAP_SECONDS))
 
 
 def cut_array(cell, cut, area, space_x, space_y=None):  # centred in area, returns the centres

@@ -22,13 +22,13 @@ VFORCE force 0 PWL(0 1.0 50n 1.0 51n -1.5 100n -1.5 101n 3.2)
 
 VSLOW slow_vdd 0 PWL(0 0 40n 1.0 200n 1.0 210n 1.6 560n 3.0)
 XSLOWFORCE slow_hold force slow_vdd slow_vdd sg13_hv_pmos w=20u l=0.45u ng=1
-XSLOWDRIVER slow_vdd 0 slow_vdd slow_hold slow_n2 slow_gate cenzap_driver
+XSLOWDRIVER slow_vdd 0 slow_vdd slow_hold slow_n2 slow_gate slow_vdd 0 cenzap_driver
 XSLOWLATCH slow_vdd 0 slow_hold slow_n2 cenzap_latch
 XSLOWCLAMP slow_vdd 0 slow_gate cenzap_clamp
 
 VFAST fast_vdd 0 PWL(0 0 40n 1.0 200n 1.0 205n 3.2)
 XFASTFORCE fast_hold force fast_vdd fast_vdd sg13_hv_pmos w=20u l=0.45u ng=1
-XFASTDRIVER fast_vdd 0 fast_vdd fast_hold fast_n2 fast_gate cenzap_driver
+XFASTDRIVER fast_vdd 0 fast_vdd fast_hold fast_n2 fast_gate fast_vdd 0 cenzap_driver
 XFASTLATCH fast_vdd 0 fast_hold fast_n2 cenzap_latch
 XFASTCLAMP fast_vdd 0 fast_gate cenzap_clamp
 
