@@ -25,7 +25,7 @@ FEED_LIMIT = 1.0          # Ohm, each of stage 3's feeds from its pin
 # leaves at 4 and -4 kV (signoff sim signoff/cenzap.toml hbm --at kv=4,-4),
 # in a scratch copy whose top cell metered each feed with a zero-volt source
 # and carried the ring as the kit's dsub_4kv_mod (area 158 um2, perimeter
-# 164 um, the ring's n-well), all at ss_cold.
+# 164 um, the ring's n-well). Each largest figure came at ss_cold.
 STAGE3_AMPS = 0.060       # both of stage 3's feeds: XP3's source, 4 kV (59.7 mA; VSS3 9.0 mA)
 SENSE_AMPS = {"VDD": 0.001, "VSS": 0.0065}   # 4 kV (0.76 and 6.5 mA)
 RING_AMPS = 0.73          # the ring at -4 kV (0.727 A of the 2.67 A)
@@ -481,11 +481,12 @@ def draw_macro(layout):
     vss_plane = db.DBox(vss3_rail.left, reverse_outline.top + plane_gap, strip.right, strip.top)
     for shape in (strip, vss_plane):
         box(top, "TopMetal1", shape.left, shape.bottom, shape.right, shape.top)
+
+    # The pad, and the TopMetal2 over the driver with it, stays under 30 um
+    # wide, so the plane needs no slit there (Slt.c).
     pad_right = min(vdd3_rail.right, strip.left - plane_gap)
     vdd3_pad = db.DBox(max(vdd3_rail.left, pad_right - 29.0), vss_plane.top + plane_gap, pad_right, driver_box.top)
     box(top, "TopMetal1", vdd3_pad.left, vdd3_pad.bottom, vdd3_pad.right, vdd3_pad.top)
-
-    # The TopMetal2 over the driver is as wide as the pad, under 30 um, so it needs no slit (Slt.c).
     box(top, "TopMetal2", vdd3_pad.left, reverse_outline.top - 1.0, vdd3_pad.right, driver_box.top)
     for feed_rail, metal_top in ((vss3_rail, vss_plane), (vdd3_rail, vdd3_pad)):
         for metal in ("Metal3", "Metal4", "Metal5"):
@@ -595,7 +596,10 @@ def draw_macro(layout):
         largest = sorted(((part, value) for (name, part), value in parts.items() if name == net), key=lambda item: -item[1])
         print(f"cenzap: stage 3's {net} feed {total:.3f} Ohm from the pin to its Metal1 rail (limit {FEED_LIMIT} Ohm); "
               f"largest " + ", ".join(f"{part} {value:.3f}" for part, value in largest[:3]))
-        if not total <= FEED_LIMIT:
+        missing = [part for part, value in largest if value == float("inf")]
+        if missing:
+            raise RuntimeError(f"stage 3's {net} feed has no {', '.join(missing)} from the plane to its rail")
+        if total > FEED_LIMIT:
             raise RuntimeError(f"stage 3's {net} feed is {total:.3f} Ohm, over {FEED_LIMIT} Ohm")
     name, worst = max(loads, key=lambda load: load[1])
     print(f"cenzap: at {1000 * STAGE3_AMPS:.0f} mA, stage 3's peak supply current, the most loaded of its feeds: "
@@ -640,6 +644,10 @@ def draw_macro(layout):
         ("stages 1 and 2 are off the VDD sense line", ("Metal1", driver_vdd), vdd_trunk, True),
         ("stages 1 and 2 are off the VSS sense line", ("Metal1", driver_vss), vss_trunk, True),
         ("the latch is off the VSS sense line", ("Metal2", db.DPoint(latch_vss_x, driver_vss_y)), vss_trunk, True),
+        ("the detector is off the VDD sense line", ("Metal1", detector_vdd), vdd_trunk, True),
+        ("the detector is off the VSS sense line", ("Metal1", detector_vss), vss_trunk, True),
+        ("the n-well ring meets the VDD sense line", ("Metal1", db.DPoint(MACRO_WIDTH / 2, ring_stack[1] + 0.5)),
+         vdd_trunk, False),
     ])
 
     box(top, "prBoundary", 0, 0, MACRO_WIDTH, top.dbbox().top)
