@@ -209,16 +209,25 @@ def model_points(folder, log, corners, levels):
 
 # ZAP PATH METAL
 
-def zap_path_ohm(path):
-    """The clamp's zap path resistance that make layout printed."""
+def path_ohm(path, pattern, name):
     try:
         text = Path(path).read_text(encoding="utf-8", errors="replace")
     except OSError as error:
         raise SweepError(f"cannot read the layout log {path}: {error.strerror}") from None
-    found = re.findall(r"^cenzap_clamp: zap path metal ([0-9.]+) Ohm", text, flags=re.M)
+    found = re.findall(pattern, text, flags=re.M)
     if len(found) != 1:
-        raise SweepError(f"{path}: {len(found)} lines give the clamp's zap path metal, expected one")
+        raise SweepError(f"{path}: {len(found)} lines give the {name}, expected one")
     return float(found[0])
+
+
+def zap_path_ohm(path):
+    """The clamp's zap path resistance that make layout printed."""
+    return path_ohm(path, r"^cenzap_clamp: zap path metal ([0-9.]+) Ohm", "clamp's zap path metal")
+
+
+def reverse_path_ohm(path):
+    """The reverse path's resistance that make layout printed."""
+    return path_ohm(path, r"^cenzap: reverse path metal ([0-9.]+) Ohm", "reverse path metal")
 
 
 # DOCUMENT
@@ -325,12 +334,14 @@ def document(args, transistors, model, negative, picture):
                   "A negative zap drives VSS above VDD. The reverse path carries it, and the latch is never "
                   "powered, so the figure is the rail's largest voltage in magnitude, on transistors alone "
                   "(the model covers positive zaps only). The crosses in the picture are these peaks at the "
-                  "level's magnitude.", ""]
+                  "level's magnitude. Plus metal adds the drop of the largest current in the reverse path's "
+                  f"metal, {args.reverse_ohm:.3f} Ohm as make layout computed it.", ""]
         rows = [[corner, f"{level:g}", volts(negative[(corner, level)].peak),
-                 volts(negative[(corner, level)].current)]
+                 volts(negative[(corner, level)].current),
+                 volts(with_drop(negative[(corner, level)], args.reverse_ohm))]
                 for corner in args.corners for level in args.negative]
         lines += list_table(["Corner", "HBM (kV)", "Largest rail voltage in magnitude (V)",
-                             "Largest current in magnitude (A)"], rows)
+                             "Largest current in magnitude (A)", "Plus metal (V)"], rows)
 
     failures = failure_rows(args.corners, args.levels, [(TRANSISTORS, transistors), (MODEL, model)])
     if args.negative:
@@ -411,6 +422,7 @@ def main(argv):
         return 2
     try:
         args.zap_ohm = zap_path_ohm(args.layout_log)
+        args.reverse_ohm = reverse_path_ohm(args.layout_log)
     except SweepError as error:
         print(f"hbm_sweep: {error}", file=sys.stderr)
         return 2

@@ -229,43 +229,74 @@ At 3 and 4 kV the first peak is the highest. At 0.5 and 1 kV the highest peak fo
 Macro
 -----
 
-The whole IP is one drawn macro, the top cell cenzap, 80.0 x 179.4 um, drawn by layout/cenzap_core.py (``make layout``), which also writes its LEF (build/lef/cenzap.lef) with Magic. The clamp NMOS fills the bottom 71.8 um in three rows of 20 um fingers (84, 84 and 82), each row in a p+ guard ring tied to VSS. The reverse path (the kit's diodevss_4kv) lies directly above it, and the trigger core above that, with the latch turned on its side beside the driver and the detector.
+The whole IP is one drawn macro, the top cell cenzap, 80 x 188.51 um, drawn by the layout scripts in layout/ (``make layout``), which also write its LEF (build/lef/cenzap.lef) with Magic. The clamp NMOS fills the bottom 71.8 um in three rows of 20 um fingers (84, 84 and 82), each row in a p+ guard ring tied to VSS. An n-well ring on VDD (79.4 x 1.5 um) runs across the whole width just above the clamp, tied to the VDD plane, and collects the electrons that the clamp's sources inject when its substrate current lifts the substrate, before they reach the core's n-wells. The reverse path (the kit's diodevss_4kv) lies above the ring, and the trigger core above that, with the latch turned on its side beside the driver and the detector.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Layer
+     - Direction and use in the LEF
      - Place
    * - VDD
      - TopMetal2
-     - bottom edge, x 3 to 77 um, 4 um deep
+     - INOUT, POWER
+     - bottom edge, x 3.0 to 77.0 um, 6 um deep
    * - VSS
      - TopMetal1
-     - bottom edge, x 3 to 77 um, 4 um deep
+     - INOUT, GROUND
+     - bottom edge, x 3.7 to 77.0 um, 4 um deep
    * - HOLD
      - Metal3
-     - left edge, y 74.8 to 75.2 um
+     - INOUT, SIGNAL
+     - left edge, y 80.2 to 80.6 um
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Size
+     - Placed at (x, y of its lower left corner)
    * - cenzap_clamp
      - 80.0 x 71.8 um
+     - 0, 0
    * - cenzap_reverse
-     - 17.8 x 37.4 um, placed on its side
+     - 22.3 x 46.05 um, placed on its side
+     - 28.2, 82.2 um
    * - cenzap_latch
      - 102.6 x 17.8 um, placed on its side
+     - 6.5, 82.2 um
    * - cenzap_driver
-     - 36.1 x 38.0 um
+     - 39.9 x 40.5 um
+     - 28.2, 105.5 um
    * - cenzap_detector
      - 38.0 x 40.5 um
+     - 28.2, 148.0 um
    * - cenzap (macro)
-     - 80.0 x 179.4 um
+     - 80.0 x 188.51 um
+     -
 
-The metal of the zap path through the clamp, from the VDD pin to the VSS pin with the clamp's channel left out, is 0.043 Ohm, computed by ``make layout`` from the drawn straps and vias with the kit's typical sheet and via resistances. The path through the reverse path is 0.200 Ohm. Extraction gives capacitance only, so neither resistance is in any simulated figure.
+Extraction gives capacitance only, so no simulated figure includes the macro's metal resistance. ``make layout`` computes it from the drawn straps and cuts with the maximum sheet and cut resistances of the process specification, which equal the kit's technology LEF (0.135 Ohm/sq for Metal1, 0.103 for Metal2 to Metal5, 0.021 for TopMetal1, 0.0145 for TopMetal2, 22 Ohm a contact, 20 Ohm a Via1 to Via4 cut, 4 Ohm a TopVia1, 2.2 Ohm a TopVia2), and holds every cut array and strap that carries pulse current to a rating for 2.67 A for 200 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance
+   * - Zap path through the clamp, VDD pin to VSS pin, channel left out
+     - 0.071 Ohm
+   * - Negative zap path through the reverse path, diode left out
+     - 0.189 Ohm (over the 0.1 Ohm budget)
+   * - Stage 3 supply, VDD3 from the TopMetal2 plane
+     - 0.278 Ohm
+   * - Stage 3 supply, VSS3 from the TopMetal1 plane
+     - 0.540 Ohm
+   * - VDD sense line to the latch, to stages 1 and 2
+     - 26.6 Ohm, 31.4 Ohm
+   * - VSS sense line to the latch, to stages 1 and 2
+     - 23.7 Ohm, 22.8 Ohm
+
+The driver's stage 3, which charges the clamp's 15 pF gate with peaks near 60 mA at 4 kV, takes its supply from the planes, so it drops under 35 mV there. The latch and stages 1 and 2 draw a few milliamperes at most and take VDD and VSS from sense lines tapped at the pins, so the zap current's drop in the planes never reaches the hold voltage.
 
 .. figure:: macro.png
 
@@ -276,7 +307,8 @@ Integration
 
 - Place the macro on the core side of the supply pad that feeds the protected rail, with its bottom edge (the VDD and VSS pins) facing the pad. It is one pad pitch (80 um) wide. It never replaces a kit pad cell, whose ring rails cross the pad on Metal3 to TopMetal1.
 - Connect VDD on TopMetal2 and VSS on TopMetal1 across the full 74 um of each pin. The buses from the pad must carry 1.33 A at 2 kV (2.67 A at 4 kV) for about 200 ns. The bench behind every figure here has 0.2 Ohm of bus between the rail and the pins, so a bus of more resistance raises the peak by its drop (0.27 V for each further 0.2 Ohm at 1.33 A).
-- The trigger core senses VDD and VSS on lines of its own in the side channels, so the zap current's drop in the macro's planes does not move the hold voltage.
+- The trigger core senses VDD and VSS on lines of its own in the side channels, so the zap current's drop in the macro's planes does not move the hold voltage. Only the driver's stage 3 and the n-well ring take their supply from the planes.
+- Do not supply the rail above 1.45 V (Absolute maximum ratings).
 - Leave HOLD open in single use.
 
 Not characterised
@@ -286,6 +318,8 @@ The following are not covered by any run of this release:
 
 - The rows of signoff/cenzap.toml simulate the clamp NMOS as its schematic (one 20 um finger with m = 250 and the drawn clamp's junctions). The drawn clamp is simulated in the clamp's and the macro's own configurations, with its wiring capacitance but no metal resistance.
 - No charged-device model (CDM) stress and no latch-up test.
+- The n-well ring's diode to the substrate is in no simulated netlist (the kit's LVS deck sees the ring as a tap), so the negative zap figures leave out the current it carries beside the reverse path. The ring's effect on latch-up is not simulated, since the kit's models have no substrate.
+- The metal resistance of the planes, the stage 3 feeds and the sense lines is computed by make layout and is in no simulated figure. The HBM sweep notes add the zap path's drop beside each peak.
 - HBM is simulated from 0.5 to 4 kV and at -2 and -4 kV (``make hbm-sweep``). No level beyond 4 kV in magnitude is in its range.
 - Snapback and the substrate's own paths are not in the kit's models, so the clamp conducts only through its channel and the reverse path only through the kit's diode model.
 - Instances with HOLD tied together are not simulated, so the shared trigger is not characterised.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings D1 to D9 come from the review of the plan before design work, which had only the specification and the plan and worked each case by hand at the worst corner. Findings R1 to R5 come from the review of the first whole circuit, which read its netlists and ran scratch copies of its benches at the corners and at six crossings. R6 to R11 come from the review of the drawn trigger core, the model and the datasheet, and P1, P4 and P5 from the review of the plan beyond the specification (P2 and P3 concern the I/O rail clamp, which is not built yet). The rows D1 to R5 keep their results from the runs they name; R6 to P5 name their own. The plan was changed as stated in each. The results below are from the first whole CI run of this circuit (``bash .ci/run`` on a clean clone of commit 90ebaa0; three later runs up to commit feeae83 gave the same figures), in which the detector, driver and latch are their extracted layouts and the clamp NMOS is its schematic, unless another run is named. ``make crossings`` is recorded in the crossings notes.
+Findings D1 to D9 come from the review of the plan before design work, which had only the specification and the plan and worked each case by hand at the worst corner. Findings R1 to R5 come from the review of the first whole circuit, which read its netlists and ran scratch copies of its benches at the corners and at six crossings. R6 to R11 come from the review of the drawn trigger core, the model and the datasheet, P1, P4 and P5 from the review of the plan beyond the specification (P2 and P3 concern the I/O rail clamp, which is not built yet), and R12 to R18 from the review of the drawn macro. The rows D1 to R5 keep their results from the runs they name; R6 to R18 name their own. The plan was changed as stated in each. The results below are from the first whole CI run of this circuit (``bash .ci/run`` on a clean clone of commit 90ebaa0; three later runs up to commit feeae83 gave the same figures), in which the detector, driver and latch are their extracted layouts and the clamp NMOS is its schematic, unless another run is named. ``make crossings`` is recorded in the crossings notes.
 
 .. list-table::
    :header-rows: 1
@@ -144,12 +144,54 @@ Findings D1 to D9 come from the review of the plan before design work, which had
      - a row could pass wrongly
      - make layout prints the zap path's metal resistance from the drawn geometry; the core's VDD and VSS are sense lines in the side channels.
      - make layout's printout; the layout script's floor plan.
-     - Clamp path 0.043 Ohm, under 0.1 Ohm. The reverse path is 0.118 Ohm (0.279 and 0.200 Ohm in the two earlier drawings), over 0.1 Ohm, and stands in signoff/pending; its worst cut array is at 91 % of the script's pulse rating. Both sense lines tap at the pins.
+     - With the maximum sheet and cut resistances of the process specification (since R12), the clamp path is 0.071 Ohm, under 0.1 Ohm, and the reverse path 0.189 Ohm, over it, which stands in signoff/pending (0.279, 0.200 and 0.118 Ohm in the earlier drawings with typical figures); its worst cut array is at 91 % of the script's pulse rating. Both sense lines tap at the pins, and a traced check in make layout holds that they meet the planes only there.
    * - P5
      - The macro could not sit in the pad ring in place of the kit's supply pad.
      - integration claim false
      - The macro is 80 um wide and sits on the core side of the supply pad, with its VDD and VSS pins on the edge that faces it.
      - The datasheet's integration section.
      - Written.
+   * - R12
+     - 2 kV at ss_cold on the drawn macro: stage 3 draws the clamp's gate charge (peaks near 52 mA at 2 kV, 59.7 mA at 4 kV in a scratch run at ss_cold) through the core's Kelvin sense lines, about 41 Ohm a side with the kit's maximum cut resistances. With those resistances put into a scratch top cell the driver's supply sagged 0.64 V and the gate rise reached 5.2 ns.
+     - erodes the gate-rise and re-trigger budgets; no row can see it
+     - Stage 3 has its own supply, VDD3 and VSS3, with XP3 in an n-well of its own. In the macro VDD3 takes the TopMetal2 plane and VSS3 the TopMetal1 plane through via stacks, while the latch and stages 1 and 2 stay on the sense lines. make layout computes every feed from the drawn geometry with the maximum sheet and cut resistances, holds every cut array to the pulse rating at the feed's current, and fails on a stage 3 feed over 1 Ohm.
+     - make layout's printout; tests/test_layout_feeds.py with tests/faults/stage3_on_sense_lines.patch; the macro's hbm runs at every corner (t_gate90_ns, retrigger_ns).
+     - Met. VDD3 0.278 Ohm and VSS3 0.540 Ohm, the most loaded feed array at 10 % of its rating at 60 mA. Sense lines 26.6 and 31.4 Ohm (VDD to the latch and to stages 1 and 2), 23.7 and 22.8 Ohm (VSS). make layout refuses the planted patch. On the drawn macro (``signoff sim signoff/cenzap_macro.toml hbm`` at the five corners, extracted with capacitance only, so without the feeds' resistance) t_gate90_ns is 3.74 to 4.10 ns, 4.01 ns at ss_cold against 5 ns, and retrigger_ns 0.59 ns at ss_cold against 1.5 ns (1.42 to 2.22 ns at the other corners, where no budget is set).
+   * - R13
+     - The datasheet gave the macro as 80.0 x 179.4 um against the LEF's 179.61 um, and other sizes and resistances disagreed with the LEF and the README.
+     - documents
+     - Every figure of the datasheet's macro section and of the README taken from the final layout's printout, its LEF and the last runs.
+     - Reading the datasheet and the README against build/lef/cenzap.lef and make layout's printout.
+     - Written. Macro 80 x 188.51 um, pins and cells as in the LEF.
+   * - R14
+     - The LEF declared HOLD with no DIRECTION or USE, so a flow could tie it off.
+     - integration
+     - The LEF writer gives HOLD DIRECTION INOUT and USE SIGNAL, VDD and VSS DIRECTION INOUT with USE POWER and GROUND, and reads the written LEF back.
+     - tests/test_lef.py on the LEF that make layout writes, with a missing, a truncated and a garbled LEF that must fail; signoff's lef check of cenzap_macro.
+     - Met.
+   * - R15
+     - Only the clamp's p+ ring lay between the clamp's sources and the latch's and driver's n-wells.
+     - latch-up, not shown to fail
+     - An n-well ring with its ntap on VDD, 79.4 x 1.5 um across the whole width just above the clamp's top guard ring, tied through the clamp's VDD TopMetal1 stripes to the TopMetal2 plane and never to a sense line. Its cuts are held to the pulse rating at 0.73 A, its share of a -4 kV zap in a scratch run that carried it as the kit's substrate diode.
+     - DRC and LVS of cenzap_macro; make layout's printout.
+     - Drawn, DRC clean, LVS match. 0.197 Ohm of cuts, the most loaded (880 contacts) at 77 % of the rating. The kit's LVS deck sees the ring as an ntap only, so its diode is in no simulated netlist, and the negative zap figures leave out the current it would carry beside the reverse path.
+   * - R16
+     - The 2 kV response is a relaxation oscillation between the hold voltage and the static set, and its spikes set the peak at most corners.
+     - margin, noted
+     - No repair. The regulated hold of the I/O rail clamp is to be weighed as a mode of the core once it is proven there.
+     - The macro's hbm runs at every corner.
+     - 5 or 6 releases in each zap. The highest peak is a re-trigger spike at tt (2.585 V against a first peak of 2.336 V), ss_cold (2.628 against 2.415 V), ss_hot (2.618 against 2.591 V) and ff_hot (2.338 against 2.305 V); at ff_hot_wcs the first peak is the highest (2.304 V).
+   * - R17
+     - The macro's own netlist held 34 nodes that only capacitors touch, the bodies of the poly resistors, so every macro run started from a failed operating point.
+     - the macro's runs start from a failed operating point
+     - The own-netlist writer gives each body's capacitance to its resistor's two terminals, half to each, following Magic's extraction hierarchy (design notes, Floating resistor bodies in the macro's own netlist).
+     - tests/test_extract_own.py; the logs of the macro's hbm runs.
+     - Met. No body node is left, and no macro hbm log at the five corners shows a gmin, source-stepping or transient fallback.
+   * - R18
+     - Above the hold voltage a triggered IP never lets go from a stiff supply (0.87 A at 1.98 V at tt in the review's runs), and no absolute maximum supply was rated.
+     - rating; qualification
+     - The datasheet rates VDD at 1.45 V at most, the lowest hold voltage, and says that a latch-up supply overvoltage test must use it. The release bench takes its source resistance as a parameter.
+     - release_at_rating at every corner, with the bus alone and through 10 Ohm; ``make overvoltage``, recorded in the overvoltage notes and the datasheet.
+     - Met. 42 to 549 nA from 2 us after the force at 1.45 V (``signoff sim signoff/cenzap.toml release`` at the five corners). From the bus alone the clamp held from 1.65 V at ff_hot_wcs, 1.76 V at ff_hot, 1.90 V at tt and 1.93 V at ss_hot, and ss_cold let go up to 2.0 V.
 
 The review also raised reading the hold row at the rail node, and that reading was not taken. The hold voltage stays at the IP's pin, because the latch senses the pin and a false trigger dies only if the pin threshold lies above 1.32 V. The hold bench prints vhold_rail beside vhold.

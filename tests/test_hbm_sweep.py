@@ -244,7 +244,8 @@ def test_model_failed_in_signoff_is_not_read(tmp_path):
 
 # DOCUMENT
 
-LAYOUT_LOG = "cenzap_clamp: zap path metal 0.050 Ohm (VDD 0.020, VSS 0.030)\ncenzap: 80.00 x 179.61 um\n"
+LAYOUT_LOG = ("cenzap_clamp: zap path metal 0.050 Ohm (VDD 0.020, VSS 0.030)\n"
+              "cenzap: reverse path metal 0.190 Ohm (VDD 0.080, VSS 0.110)\ncenzap: 80.00 x 188.51 um\n")
 
 
 def run_script(tmp_path, model_log=CASES / "model.log"):
@@ -333,6 +334,8 @@ def test_layout_log_without_one_zap_path_line_fails(tmp_path, text):
     log.write_text(text)
     with pytest.raises(hbm_sweep.SweepError, match="zap path metal"):
         hbm_sweep.zap_path_ohm(log)
+    with pytest.raises(hbm_sweep.SweepError, match="reverse path metal"):
+        hbm_sweep.reverse_path_ohm(log)
 
 
 def test_missing_layout_log_fails(tmp_path):

@@ -81,18 +81,28 @@ The static set is a stack of two PMOS diodes (XS1, XS2) into an rhigh load, whos
 
 ## Layout
 
-The layout scripts place the kit's PCells with klayout.db, one file a block as in cells/ (layout/cenzap_detector.py, cenzap_driver.py, cenzap_latch.py, cenzap_clamp.py with the zap path's resistance, cenzap_reverse.py), the shared rules, helpers and pulse ratings in layout/common.py, and the macro in layout/cenzap.py, which writes build/gds/CELL.gds for each leaf and for the macro, cenzap (`make layout`). It then writes the project's own netlists of the cells with the kit's ESD diode (layout/extract_own.py, Magic plus the diode) and the macro's LEF (layout/write_lef.py, Magic), and prints the zap path's metal resistance from the drawn straps and vias: 0.043 Ohm through the clamp, 0.118 Ohm through the reverse path. Every strap on both paths is held to a pulse rating for 2.67 A for 200 ns, written beside it. No GDS is committed.
+The layout scripts place the kit's PCells with klayout.db, one file a block as in cells/ (layout/cenzap_detector.py, cenzap_driver.py, cenzap_latch.py, cenzap_clamp.py with the zap path's resistance, cenzap_reverse.py), the shared rules, helpers, resistances and pulse ratings in layout/common.py, and the macro in layout/cenzap.py, which writes build/gds/CELL.gds for each leaf and for the macro, cenzap (`make layout`). It then writes the project's own netlists of the cells with the kit's ESD diode (layout/extract_own.py, Magic plus the diode, each poly resistor's body capacitance given to its terminals) and the macro's LEF (layout/write_lef.py, Magic, with each pin's direction and use). No GDS is committed.
 
-| Cell | Size | Placed in the macro at |
+| Cell | Size | Placed in the macro at (lower left corner) |
 |---|---|---|
-| cenzap_clamp | 80.0 x 71.8 um | the bottom, along the pin edge |
-| cenzap_reverse | 22.3 x 46.1 um | on its side, above the clamp, x 28.2 to 74.3 um |
-| cenzap_latch | 102.6 x 17.8 um | on its side, the left column |
-| cenzap_driver | 36.1 x 38.0 um | above the reverse path |
-| cenzap_detector | 38.0 x 40.5 um | at the top |
-| cenzap | 80.0 x 179.6 um | |
+| cenzap_clamp | 80.0 x 71.8 um | 0, 0: the bottom, along the pin edge |
+| cenzap_reverse | 22.3 x 46.05 um | 28.2, 82.2 um: on its side, above the n-well ring |
+| cenzap_latch | 102.6 x 17.8 um | 6.5, 82.2 um: on its side, the left column |
+| cenzap_driver | 39.9 x 40.5 um | 28.2, 105.5 um: above the reverse path |
+| cenzap_detector | 38.0 x 40.5 um | 28.2, 148.0 um: at the top |
+| cenzap | 80.0 x 188.51 um | |
 
-The clamp is three rows of 20 um fingers (84, 84 and 82), each in a p+ guard ring on VSS, with every source and drain strapped up to a VSS TopMetal1 and a VDD TopMetal2 plane and the gate strapped along both ends of each row. The trigger core takes VDD and VSS from sense lines in the side channels, tapped at the pins. In the latch, XRA and XRB are interleaved stripe by stripe on one 0.68 um pitch as a common centroid, BABABBABABBABABABBABABBABAB, with a shorted dummy at each end and XRH beside them.
+The clamp is three rows of 20 um fingers (84, 84 and 82), each in a p+ guard ring on VSS, with every source and drain strapped up to a VSS TopMetal1 and a VDD TopMetal2 plane and the gate strapped along both ends of each row. An n-well ring on VDD runs across the whole width above the clamp, tied to the VDD plane, to collect the electrons that the clamp's sources inject before they reach the core's n-wells. The latch and the driver's stages 1 and 2 take VDD and VSS from sense lines in the side channels, tapped at the pins. The driver's stage 3, which charges the clamp's gate, has its own supply (VDD3 and VSS3 in cells/cenzap_driver.spice) fed from the planes through via stacks. In the latch, XRA and XRB are interleaved stripe by stripe on one 0.68 um pitch as a common centroid, BABABBABABBABABABBABABBABAB, with a shorted dummy at each end and XRH beside them.
+
+Extraction gives capacitance only, so `make layout` computes the metal resistance of every path that carries pulse or supply current from the drawn geometry, with the maximum sheet and cut resistances of the process specification (equal to the kit's technology LEF). It holds every strap and cut array on those paths to a pulse rating, written beside it, and fails on a cut array over its rating or a stage 3 feed over 1 Ohm.
+
+| Path | Resistance | Budget |
+|---|---|---|
+| Zap path through the clamp, VDD pin to VSS pin | 0.071 Ohm | 0.1 Ohm |
+| Negative zap path through the reverse path | 0.189 Ohm | 0.1 Ohm, missed (signoff/pending) |
+| Stage 3 supply, VDD3 and VSS3 | 0.278 Ohm, 0.540 Ohm | 1 Ohm each |
+| VDD sense line to the latch, to stages 1 and 2 | 26.6 Ohm, 31.4 Ohm | printed |
+| VSS sense line to the latch, to stages 1 and 2 | 23.7 Ohm, 22.8 Ohm | printed |
 
 ![Drawn macro](doc/macro.png)
 
