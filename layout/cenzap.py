@@ -61,6 +61,17 @@ def vss_stripes(clamp_instance):  # the clamp's TopMetal1 stripes that belong to
     return [end.bbox().to_dtype(layout.dbu) for end in ends.interacting(db.Region(comb)).each_merged()]
 
 
+def trace(layout, cell, stack):  # nets of cell on the layers of stack, each joined to the next
+    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    traced = {name: tracer.make_layer(layer(layout, name), name) for name in stack}
+    for name in stack:
+        tracer.connect(traced[name])
+    for lower, upper in zip(stack, stack[1:]):
+        tracer.connect(traced[lower], traced[upper])
+    tracer.extract_netlist()
+    return tracer, traced
+
+
 def reverse_path(clamp_instance, reverse_instance, vss_bar, drawn):
     # Metal resistance of a negative zap's path, VDD pin to VSS pin, the diode
     # and its own combs and ring left out: the clamp's TopMetal2 plane, the
@@ -76,13 +87,7 @@ def reverse_path(clamp_instance, reverse_instance, vss_bar, drawn):
     reverse = reverse_instance.cell
     stack = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
              "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
-    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, reverse, []))
-    traced = {name: tracer.make_layer(layer(layout, name), name) for name in stack}
-    for name in stack:
-        tracer.connect(traced[name])
-    for lower, upper in zip(stack, stack[1:]):
-        tracer.connect(traced[lower], traced[upper])
-    tracer.extract_netlist()
+    tracer, traced = trace(layout, reverse, stack)
     plane_centre = db.Region(reverse.begin_shapes_rec(layer(layout, "TopMetal2"))).bbox().center()
     vdd_net = tracer.probe_net(traced["TopMetal2"], plane_centre).cluster_id
     counts = {}
@@ -309,13 +314,7 @@ def kelvin_check(top, taps, probes):
         if "Via" in name:
             shapes = shapes.not_interacting(away)
         cell.shapes(layer(copy, name)).insert(shapes)
-    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(copy, cell, []))
-    traced = {name: tracer.make_layer(layer(copy, name), name) for name in metals}
-    for name in metals:
-        tracer.connect(traced[name])
-    for lower, upper in zip(metals, metals[1:]):
-        tracer.connect(traced[lower], traced[upper])
-    tracer.extract_netlist()
+    tracer, traced = trace(copy, cell, metals)
 
     def net(name, point):
         found = tracer.probe_net(traced[name], point)
