@@ -192,25 +192,25 @@ A Python model (model/cenzap_model.py) predicts the rail voltage through an HBM 
 Curves
 ------
 
-``make datasheet`` makes the runs behind the curves below into build/datasheet/ and then draws them with doc/curves.py. The PNG files are generated and are not edited by hand. Each curve names its command in its caption. The HBM, hold and wake-up curves were drawn before this release's latch repair, reverse path and clamp form, on the circuit of commit feeae83, and were not drawn again; their figures differ from the table above by the changes the design notes give. The TLP curve was made on this release's circuit (commit 23d031a with the tlp deck's corner line). In every run the detector, driver and latch are their extracted layouts (capacitance only) and the clamp NMOS is its schematic.
+``make datasheet`` makes the runs behind the curves below into build/datasheet/ and then draws them with doc/curves.py. The PNG files are generated and are not edited by hand. Each curve names its command in its caption. Every curve was drawn on this release's circuit, with the driver's stage 3 on its own supply, by one ``make datasheet`` run on 8 jobs (4 min 44 s of wall time, make layout included). In every run the detector, driver and latch are their extracted layouts (capacitance only) and the clamp NMOS is its schematic.
 
 .. figure:: datasheet_hbm.png
 
    2 kV HBM at tt and at the corner with the highest peak (ss_hot), first 400 ns. Extracted core, clamp NMOS schematic. From ``signoff sim signoff/cenzap.toml hbm --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_wcs``.
 
-The clamp gate reaches 90 % of the pin 3.8 ns (tt) and 4.0 ns (ss_hot) after the rail starts to rise, and the clamp takes the 1.22 A peak of the zap. The latch then lets go whenever the pin falls under the hold voltage, and the static set turns the clamp back on when the rail climbs again, 7 times at tt and 6 times at ss_hot in the 2 us run. The highest peak follows one of these releases, at 2.60 V at tt and 2.65 V at ss_hot.
+The clamp gate reaches 90 % of the pin 3.89 ns (tt) and 4.10 ns (ss_hot) after the rail starts to rise, and the clamp takes the 1.22 A peak of the zap. The latch then lets go whenever the pin falls under the hold voltage, and the static set turns the clamp back on when the rail climbs again, 6 times at tt and 5 times at ss_hot in the 2 us run. The highest peak follows one of these releases, at 2.559 V at tt and 2.595 V at ss_hot, where the first peak (2.591 V) is nearly as high.
 
 .. figure:: datasheet_hold.png
 
    Hold voltage at the five corners and over 20 mismatch samples at tt, ss_cold and ff_hot_wcs, with the 1.45 to 2.0 V window. Extracted core, clamp NMOS schematic. From ``signoff sim signoff/cenzap.toml hold``, which runs each hold row at its own corners.
 
-The hold voltage spans 1.519 to 1.850 V over corners and mismatch. That leaves 69 mV to the lower limit at ff_hot_wcs and 150 mV to the upper limit at ss_cold. The 20 mismatch samples spread over 32 to 34 mV at each of their corners.
+The hold voltage spans 1.497 to 1.841 V over corners and mismatch. That leaves 47 mV to the lower limit at ff_hot_wcs and 159 mV to the upper limit at ss_cold. The 20 mismatch samples spread over 34 to 35 mV at each of their corners, with sigmas of 9.8 to 10.1 mV.
 
 .. figure:: datasheet_wakeup.png
 
    Largest clamp current during a wake-up from 0 to 1.32 V through 10 Ohm, against the ramp time at the source, at tt, ss_cold and ff_hot. Extracted core, clamp NMOS schematic. From ``signoff sim signoff/cenzap.toml wakeup --corner tt,ss_cold,ff_hot --samples 0 --at tramp=10n,...,2u``, with each run 6 us long.
 
-Ramps of 40 ns or longer keep the current under 1 mA at all three corners. The clamp fires on ramps of 35 ns or less at ff_hot and 17 ns or less at tt, and then draws about 100 mA from the 10 Ohm source. The latch cannot hold at 1.32 V, so the firing is brief. A copy of the ff_hot, 30 ns run with two more measures, run once outside ``make datasheet``, peaks at 111 mA, falls under 1 mA 122 ns after the ramp starts and draws 73 nA from 1 us on. At ss_cold no ramp down to 10 ns fires the clamp. From 50 ns up the clamp gate stays under 0.23 V and the current falls with the ramp rate, as the IP's displacement current does. At 1 us it is 7 to 9 uA, and the specification's 1 us wake-up is 25 times slower than 40 ns, the fastest ramp that stays dark at every corner.
+Ramps of 35 ns or longer keep the current under 1 mA at all three corners (391 uA at ff_hot, 35 ns). The clamp fires on ramps of 30 ns or less at ff_hot, drawing about 110 mA from the 10 Ohm source, and on ramps of 12 ns or less at tt (5.1 mA at 12 ns, 35 mA at 10 ns). The latch cannot hold at 1.32 V, so the firing is brief. At ss_cold no ramp down to 10 ns fires the clamp. From 50 ns up the current falls with the ramp rate, as the IP's displacement current does, and the clamp gate falls from 0.27 V at 50 ns (ss_cold) to 0.05 V at 1 us. At 1 us the current is 9.1 to 12.0 uA, and the specification's 1 us wake-up is 29 times slower than 35 ns, the fastest ramp that stays under 1 mA at every corner.
 
 Note that the ramp is set at the source, behind 10 Ohm into 2 nF (a 20 ns time constant). The edge near 40 ns therefore depends on the supply's impedance, and a stiffer supply was not simulated.
 
@@ -224,7 +224,7 @@ At 1.33 A, the 2 kV HBM peak current, the IP holds its VDD pin at 2.18 V at tt a
 
    Peak rail voltage against HBM level, transistors (points, extracted core, clamp NMOS schematic) and model (lines), at the five corners. From ``make hbm-sweep``, recorded in the HBM sweep notes.
 
-At 3 and 4 kV the first peak is the highest. At 0.5 and 1 kV the highest peak follows a release, because the rail then climbs slowly to the static set. The HBM sweep notes give every peak, the number of releases and the model's figure at each level and corner.
+At 3 and 4 kV the first peak is the highest. At 0.5 and 1 kV the highest peak follows a release, because the rail then climbs slowly to the static set. The HBM sweep notes give every peak, its current, the peak with the zap path's metal drop added, the number of releases and the model's figure at each level and corner. At 4 kV, which the specification does not judge, ss_hot peaks at 3.961 V on transistors and 4.134 V with the 0.071 Ohm of metal that no simulation includes (2.44 A), and ss_cold at 3.713 and 3.887 V. At 2 kV the metal adds 0.09 V at most (2.681 V at ss_hot). A negative 4 kV zap reaches 1.497 V, and 1.98 V with the reverse path's 0.189 Ohm.
 
 Macro
 -----
