@@ -119,7 +119,7 @@ bash .ci/setup && make typ     # installs, then runs every bench at the typical 
 bash .ci/run                   # installs, then passes the tests (make test)
 ```
 
-`make layout` draws every leaf and the macro into build/gds, writes the project's own netlists of the cells that hold the kit's ESD diode (build/extracted_own) and the macro's LEF (build/lef/cenzap.lef), and prints the zap path's metal resistance; `make corners` runs the whole sign-off of signoff/cenzap.toml at every corner, and `make model` runs the model bench at every corner with the model's curve. Outside CI, `make crossings` runs the crossings (doc/crossings.rst), `make hbm-sweep` runs 0.5 to 4 kV on transistors and the model, and -2 and -4 kV on transistors, at every corner (doc/hbm_sweep.rst, doc/hbm_sweep.png, about 6 min on 8 cores), and `make datasheet` makes the runs behind the datasheet's curves and draws them with doc/curves.py (doc/datasheet_*.png, about 12 min at two jobs). `make tlp` runs the transmission-line pulse curve, which `make datasheet` draws. `make picture` redraws doc/core.png and doc/macro.png. `make test` draws the layout, runs the unit tests (pytest) and `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make layout` draws every leaf and the macro into build/gds, writes the project's own netlists of the cells that hold the kit's ESD diode (build/extracted_own) and the macro's LEF (build/lef/cenzap.lef), and prints the metal resistance of the zap paths and of the trigger core's feeds (build/layout.log); `make corners` runs the whole sign-off of signoff/cenzap.toml at every corner, and `make model` runs the model bench at every corner with the model's curve. Outside CI, `make crossings` runs the crossings (doc/crossings.rst), `make hbm-sweep` runs 0.5 to 4 kV on transistors and the model, and -2 and -4 kV on transistors, at every corner (doc/hbm_sweep.rst, doc/hbm_sweep.png, about 9 min on 8 cores), `make datasheet` makes the runs behind the datasheet's curves and draws them with doc/curves.py (doc/datasheet_*.png, about 5 min at 8 jobs), and `make overvoltage` finds, at every corner, the lowest supply from which a forced set no longer lets go (doc/overvoltage.rst, about 14 min at 3 jobs). `make tlp` runs the transmission-line pulse curve, which `make datasheet` draws. `make picture` redraws doc/core.png and doc/macro.png. `make test` draws the layout, runs the unit tests (pytest) and `signoff run` on each configuration in signoff/, and prints signoff/pending.
 ## Tools
 
 - ngspice 45 with OSDI, KLayout, Magic, Netgen and the IHP SG13G2 kit under PDK_ROOT, from the machine image. The layout script runs in a Python with the klayout module ($PYTHON_EXE, else python3).
@@ -130,13 +130,13 @@ bash .ci/run                   # installs, then passes the tests (make test)
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE with the reason for each size beside the device |
-| benches/ | ngspice testbenches, the HBM source and its calibration deck, the waveform measurements (measure.py), the HBM sweep's collector (hbm_sweep.py) and the crossing corners |
+| benches/ | ngspice testbenches, the HBM source and its calibration deck, the waveform measurements (measure.py), the HBM sweep's collector (hbm_sweep.py), the overvoltage sweep (overvoltage.py) and the crossing corners |
 | model/ | the model (cenzap_model.py), its block runs (blocks/, blocks.py) and its command bench (bench.py) |
 | layout/ | the klayout.db scripts that draw every leaf and the macro, one file a block with the shared rules in common.py, the own-netlist writer for the cells with the kit's ESD diode (extract_own.py) and the LEF writer (write_lef.py), both through one Magic batch runner (magic_batch.py), and the scripts of the pictures |
 | signoff/ | cenzap.toml (kind models), one analog configuration for each drawn block, the locked limits copies, and the pending list |
-| tests/ | pytest for the measurements, the HBM source, the model and the HBM sweep, test inputs (cases/), and the planted faults (faults/) |
-| doc/ | the datasheet and its curves (curves.py), the design review table, the design notes, the crossings, the HBM sweep and the pictures of the drawn core and macro |
+| tests/ | pytest for the measurements, the HBM source, the model, the HBM and overvoltage sweeps, the own-netlist writer, the LEF and the layout's feed check, test inputs (cases/), and the planted faults (faults/) |
+| doc/ | the datasheet and its curves (curves.py), the design review table, the design notes, the crossings, the HBM and overvoltage sweeps and the pictures of the drawn core and macro |
 
 ## Not done yet
 
-signoff/pending holds one item: the reverse path's metal resistance, 0.118 Ohm against the 0.1 Ohm of the zap path budget, half of it in the clamp's VSS TopMetal1 stripes. The datasheet's HBM, hold and wake-up curves come from runs before this issue's circuit changes and were not drawn again (the datasheet says so); the crossings ran on the repaired latch before the clamp's junction change (doc/crossings.rst says what that leaves out), make hbm-sweep ran before the reverse path's last redraw, and make tlp on the final circuit. The shared trigger, the model as an integrator's tool and the I/O rail clamp are later work.
+signoff/pending holds one item: the reverse path's metal resistance, 0.189 Ohm with the maximum sheet and cut resistances against the 0.1 Ohm of the zap path budget. Three recorded drawings gave 0.279, 0.200 and 0.118 Ohm with typical figures, and the last of them is the 0.189 Ohm with the maximum figures. It is printed, not simulated, and adds 0.24 V to a negative 2 kV zap that reaches 1.20 V on transistors. The shared trigger, cenzap beside the kit's supply pad, the model as an integrator's tool and the I/O rail clamp are later work.
