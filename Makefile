@@ -99,13 +99,13 @@ overvoltage: layout
 	python3 benches/overvoltage.py --corners $(CORNERS) --sources 0.001,1,10 --jobs $(JOBS) \
 	  --out build/overvoltage --rst doc/overvoltage.rst
 
-# The whole IP's configuration runs beside the drawn blocks' ones, 6 and 3
+# The whole IP's configuration runs beside the drawn blocks' ones, 5 and 3
 # cores, so that its model and fault runs do not leave the machine idle. Each
 # run's output is printed whole once both are done.
 test: layout
 	python3 -m pytest -q tests
 	@rm -rf build/test; mkdir -p build/test; status=0; \
-	signoff run -j 6 $(CONFIG) > build/test/cenzap.log 2>&1 & whole=$$!; \
+	signoff run -j 5 $(CONFIG) > build/test/cenzap.log 2>&1 & whole=$$!; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|$(CONFIG)) continue;; esac; \
 	  signoff run -j 3 $$config > build/test/$$(basename $$config .toml).log 2>&1 || status=1; \
