@@ -82,7 +82,7 @@ At 1.45 V a forced set lets go at every corner, from the bench's bus alone and t
 Electrical characteristics
 --------------------------
 
-The figures below are those of the CI run on a clean clone of commit 23d031a (``bash .ci/run``, which ran ``signoff run`` on every configuration). In signoff/cenzap.toml the detector, driver, latch and reverse path are their drawn layouts (capacitance only) and the clamp NMOS is its schematic; the macro row runs on the whole drawn macro. Min and max are over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs) and over 20 fixed-seed mismatch samples where the row has them. Typ is the tt corner.
+The figures below are those of the CI run on a clean clone of commit ccf053f (``bash .ci/run``, which ran ``signoff run`` on every configuration). In signoff/cenzap.toml the detector, driver, latch and reverse path are their drawn layouts (capacitance only) and the clamp NMOS is its schematic; the macro row runs on the whole drawn macro. Min and max are over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs) and over 20 fixed-seed mismatch samples where the row has them. Typ is the tt corner.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +112,8 @@ The figures below are those of the CI run on a clean clone of commit 23d031a (``
    * - Peak rail voltage, 2 kV HBM, whole macro
      - 4.0 V max
      - 2.304 V (ff_hot_wcs)
-     - 2.556 V
-     - 2.592 V (ss_hot)
+     - 2.585 V
+     - 2.628 V (ss_cold)
      - drawn macro
      - ip_hbm_peak
    * - Hold voltage at the VDD pin
@@ -126,15 +126,15 @@ The figures below are those of the CI run on a clean clone of commit 23d031a (``
    * - Clamp current, wake-up 0 to 1.32 V in 1 us through 10 Ohm
      - 1000 uA max
      - 9.08 uA (ff_hot)
-     - 10.38 uA
-     - 12.04 uA (ss_cold)
+     - 10.39 uA
+     - 12.05 uA (ss_cold)
      - drawn leaves, clamp schematic
      - wakeup, wakeup_mc
    * - Clamp current, 200 mV step with 10 ns edges at 1.2 and 1.32 V
      - 100 uA max
-     - 28.38 uA (ff_hot_wcs)
-     - 28.81 uA
-     - 28.91 uA (ff_hot)
+     - 28.39 uA (ff_hot_wcs)
+     - 28.82 uA
+     - 28.93 uA (ff_hot)
      - drawn leaves, clamp schematic
      - rail_step
    * - Clamp current from 2 us after a 100 ns forced set, 1.32 V
@@ -144,6 +144,13 @@ The figures below are those of the CI run on a clean clone of commit 23d031a (``
      - 380 nA (ff_hot)
      - drawn leaves, clamp schematic
      - release
+   * - Clamp current from 2 us after a 100 ns forced set, 1.45 V (the absolute maximum), bus alone and through 10 Ohm
+     - 10,000 nA max (the project's own)
+     - 42 nA (ss_cold)
+     - 182 nA
+     - 549 nA (ff_hot)
+     - drawn leaves, clamp schematic
+     - release_at_rating
    * - Standby current, 1.2 V, 27 C
      - 50 nA max
      - 
@@ -175,12 +182,12 @@ The figures below are those of the CI run on a clean clone of commit 23d031a (``
    * - Model against transistors, peak rail voltage at 2 kV
      - 10 % max
      - 0.003 % (ff_hot_wcs)
-     - 6.12 %
-     - 6.12 % (tt)
+     - 6.11 %
+     - 6.11 % (tt)
      - model against drawn leaves
      - model_agreement
 
-Every row is met, the stretch rows included. The model misses its 3 % aim at tt. The crossings that the five corners leave out run outside CI (``make crossings``) and are recorded in the crossings notes: 2.904 V HBM peak and 1.923 V hold voltage (mismatch included) at worst, both at ss, -20 C, best-case passives.
+Every row is met, the stretch rows included. The model misses its 3 % aim at tt. The crossings that the five corners leave out run outside CI (``make crossings``) and are recorded in the crossings notes: 2.904 V HBM peak and 1.924 V hold voltage (mismatch included) at worst, both at ss, -20 C, best-case passives.
 
 .. _model:
 

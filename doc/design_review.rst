@@ -138,7 +138,7 @@ Findings D1 to D9 come from the review of the plan before design work, which had
      - plan contradicts itself
      - signoff/cenzap.toml keeps the clamp as its schematic, one 20 um finger with m = 250 and the drawn clamp's junctions; the drawn clamp is judged in cenzap_clamp and cenzap_macro, whose hbm bench has 5 minutes.
      - A timed hbm run at tt with the clamp drawn; the CI run's times in the README.
-     - 112 s with 250 extracted fingers against 22.5 s with the schematic; the macro's hbm runs took 142 to 161 s two side by side, inside their 5 minutes; the whole CI run on 23d031a 16 min 30 s.
+     - 112 s with 250 extracted fingers against 22.5 s with the schematic; the macro's hbm runs took 142 to 161 s two side by side, inside their 5 minutes; the whole CI run on 23d031a 16 min 30 s. With the final macro the macro's hbm runs took 195 to 210 s and the whole CI run on ccf053f 19 min 54 s (README, CPU time).
    * - P4
      - A via stack left off a bus would pass unseen, and a trigger core tapped along the clamp's current path lifts the hold voltage.
      - a row could pass wrongly

@@ -1,6 +1,6 @@
 # cenzap
 
-cenzap is a power-rail ESD clamp for the 1.2 V core rail of a duty-cycled image sensor on IHP SG13G2, drawn as one macro of 80 x 179.6 um. It holds the rail at 4.0 V or less through a 2 kV human-body-model (HBM) zap of either polarity and stays dark when the power-gated rail wakes in 1 us or is kicked by logic.
+cenzap is a power-rail ESD clamp for the 1.2 V core rail of a duty-cycled image sensor on IHP SG13G2, drawn as one macro of 80 x 188.5 um. It holds the rail at 4.0 V or less through a 2 kV human-body-model (HBM) zap of either polarity and stays dark when the power-gated rail wakes in 1 us or is kicked by logic.
 
 A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a 5,000 um clamp NMOS. A CMOS latch then holds the clamp gate high for as long as the pin stays above a hold voltage of about 1.73 V. Because that voltage lies above the highest supply (1.32 V), a false trigger on a powered rail cannot hold, so the detector can be 25 times shorter than the wake-up ramp. A second, higher threshold of the latch (the static set, about 2.3 V) catches the rail when it climbs again after an in-pulse release; it is armed only for about 2 us after the latch was last set, so the latch draws nothing but leakage while reset. The kit's diodevss_4kv carries a negative zap (VSS driven above VDD). Every device is thick-oxide (sg13_hv), since every gate sees the clamped rail.
 
@@ -18,45 +18,47 @@ A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a
 
 | Port | Direction | Use |
 |---|---|---|
-| VDD | supply | the protected 1.2 V rail; TopMetal2 pin, 74 um along the bottom edge |
-| VSS | supply | ground; TopMetal1 pin, 73.3 um along the bottom edge |
-| HOLD | inout | latch node on Metal3 at the left edge; left open in single use, tied between instances that share one trigger, and forced by the release testbench |
+| VDD | inout, power | the protected 1.2 V rail; TopMetal2 pin, 74 um along the bottom edge, 6 um deep |
+| VSS | inout, ground | ground; TopMetal1 pin, 73.3 um along the bottom edge, 4 um deep |
+| HOLD | inout, signal | latch node on Metal3 at the left edge (y 80.2 to 80.6 um); left open in single use, tied between instances that share one trigger, and forced by the release testbench |
 
 ## Results
 
-Every row at the five corners, from the CI run on a clean clone of commit 23d031a (`bash .ci/run` with an empty HOME, exit 0 in 16 min 30 s on 8 cores; each configuration's figures are in build/signoff/NAME/spec/values.csv). In signoff/cenzap.toml the detector, driver, latch and reverse path are their drawn layouts (parasitics "c"; the reverse path through the project's own netlist, since Magic cannot extract the kit's ESD diode) and the clamp NMOS is its schematic, one 20 um finger with m = 250 and the drawn clamp's junctions. The macro row runs on the whole drawn macro, extracted, the clamp as its 250 fingers. Mismatch rows run 20 fixed-seed samples.
+Every row at the five corners, from the CI run on a clean clone of commit ccf053f (`bash .ci/run` with an empty HOME, exit 0; its time is under CPU time below; each configuration's figures are in build/signoff/NAME/spec/values.csv). In signoff/cenzap.toml the detector, driver, latch and reverse path are their drawn layouts (parasitics "c"; the reverse path through the project's own netlist, since Magic cannot extract the kit's ESD diode) and the clamp NMOS is its schematic, one 20 um finger with m = 250 and the drawn clamp's junctions. The macro row runs on the whole drawn macro, extracted, the clamp as its 250 fingers. Mismatch rows run 20 fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_wcs | Netlist |
 |---|---|---|---|---|---|---|---|
 | main_tt, hbm_peak: peak rail voltage, 2 kV HBM (stretch 3.5 V met) | 4.0 V max | 2.559 V | 2.585 V | 2.595 V | 2.323 V | 2.304 V | drawn leaves |
 | hbm_peak_negative: largest rail voltage in magnitude, -2 kV | 4.0 V max | 1.149 V | 1.196 V | 1.087 V | 1.087 V | 1.087 V | drawn leaves |
-| ip_hbm_peak (cenzap_macro): peak rail voltage, 2 kV | 4.0 V max | 2.556 V | 2.581 V | 2.592 V | 2.318 V | 2.304 V | drawn macro |
+| ip_hbm_peak (cenzap_macro): peak rail voltage, 2 kV | 4.0 V max | 2.585 V | 2.628 V | 2.618 V | 2.338 V | 2.304 V | drawn macro |
 | hold_voltage | 1.45 to 2.0 V | 1.730 V | 1.828 V | 1.782 V | 1.610 V | 1.518 V | drawn leaves |
 | hold_voltage_mc, hold_voltage_mc_extremes | 1.45 to 2.0 V | 1.708 to 1.743 V | up to 1.841 V | | | from 1.497 V | drawn leaves |
-| wakeup (wakeup_mc 10.28 to 10.48 uA at tt) | 1000 uA max | 10.38 uA | 12.04 uA | 10.32 uA | 9.08 uA | 9.99 uA | drawn leaves |
-| rail_step, worse of 1.2 and 1.32 V | 100 uA max | 28.81 uA | 28.75 uA | 28.68 uA | 28.91 uA | 28.53 uA | drawn leaves |
-| release | 10,000 nA max | 93 nA | 11 nA | 120 nA | 380 nA | 306 nA | drawn leaves |
+| wakeup (wakeup_mc 10.30 to 10.46 uA at tt) | 1000 uA max | 10.39 uA | 12.05 uA | 10.32 uA | 9.08 uA | 9.995 uA | drawn leaves |
+| rail_step, worse of 1.2 and 1.32 V | 100 uA max | 28.82 uA | 28.76 uA | 28.70 uA | 28.93 uA | 28.54 uA | drawn leaves |
+| release, 1.32 V through 10 Ohm | 10,000 nA max | 93 nA | 11 nA | 120 nA | 380 nA | 306 nA | drawn leaves |
+| release_at_rating (the project's own row), 1.45 V, bus alone and through 10 Ohm | 10,000 nA max | 182, 178 nA | 42, 42 nA | 203, 202 nA | 549, 539 nA | 446, 440 nA | drawn leaves |
 | standby_tt, standby_ff (and its 500 nA stretch) | 50 nA, 2,000 nA max | 0.16 nA | | | 39.5 nA | | drawn leaves |
-| model_agreement | 10 % max | 6.12 % | 1.75 % | 0.13 % | 1.31 % | 0.003 % | model against drawn leaves |
+| model_agreement | 10 % max | 6.11 % | 1.74 % | 0.13 % | 1.31 % | 0.003 % | model against drawn leaves |
 | clamp_on_voltage (cenzap_clamp), 1.33 A, gate on drain | 2.7 V max | 2.179 V | 2.266 V | 2.458 V | 2.146 V | 2.146 V | drawn clamp |
-| reverse_forward_voltage (cenzap_reverse, the project's own row), 1.33 A | 1.5 V max | 0.902 V | 0.949 V | 0.843 V | 0.843 V | 0.843 V | drawn reverse path |
+| reverse_forward_voltage (cenzap_reverse), 1.33 A | 1.5 V max | 0.902 V | 0.949 V | 0.843 V | 0.843 V | 0.843 V | drawn reverse path |
 | detector_tau (cenzap_detector) | 30 to 52 ns | 39.2 ns | 47.0 ns | 47.9 ns | 32.2 ns | 47.9 ns | drawn detector |
 | driver_gate_rise (cenzap_driver) | 5.0 ns max | 3.88 ns | 3.99 ns | 4.10 ns | 3.78 ns | 3.75 ns | drawn driver |
 | latch_static_current (cenzap_latch), 1.32 V | 5 nA max | 0.0045 nA | 0.0001 nA | 0.027 nA | 0.235 nA | 0.235 nA | drawn latch |
 
-All seven configurations end in SIGNOFF PASS, with zero DRC errors and an LVS match for every drawn cell and for the macro, whose LEF passes signoff's lef check. The step and wake-up currents rose with the clamp's drawn form (design notes, Wake-up and step currents of the drawn clamp's form) and the reverse path's capacitance, inside their limits. The model misses its 3 % aim at tt. The hold voltage sits at 1.730 V at tt, not its 1.72 V aim, so that the ff_hot_wcs samples keep 40 mV to 1.45 V.
+All seven configurations end in SIGNOFF PASS, with zero DRC errors and an LVS match for every drawn cell and for the macro, whose LEF passes signoff's lef check. The macro's hbm runs converge to their operating point with no fallback. On the drawn macro the clamp gate reaches 90 % of the pin 3.74 to 4.10 ns after the rail starts to rise (4.01 ns at ss_cold against the 5 ns budget) and the re-trigger delay is 0.59 ns at ss_cold against its 1.5 ns budget (``signoff sim signoff/cenzap_macro.toml hbm`` at the five corners, the same netlists). Extraction gives capacitance only, so none of these figures includes metal resistance, which make layout computes (Layout below). VDD is rated at 1.45 V at most (datasheet, Absolute maximum ratings). The model misses its 3 % aim at tt. The hold voltage sits at 1.730 V at tt, not its 1.72 V aim, so that the ff_hot_wcs samples keep 40 mV to 1.45 V.
 
-The crossings (ss at -20 and 85 C with best-case passives, ff at -20 C, ss at -20 C and 1.32 V) run outside CI with `make crossings` and are recorded in doc/crossings.rst. Their worst figures: 2 kV peak 2.904 V, hold voltage 1.910 V (1.889 to 1.923 V over 20 samples), both at ss, -20 C, best-case passives.
+The crossings (ss at -20 and 85 C with best-case passives, ff at -20 C, ss at -20 C and 1.32 V) run outside CI with `make crossings` and are recorded in doc/crossings.rst. Their worst figures: 2 kV peak 2.904 V, hold voltage 1.910 V (1.888 to 1.924 V over 20 samples), both at ss, -20 C, best-case passives.
 
 ## Planted faults
 
-| Fault | Configuration | Must fail | Result in the CI run on 23d031a |
+| Fault | Configuration or test | Must fail | Result in the CI run on ccf053f |
 |---|---|---|---|
 | tests/faults/divider_short_leg.patch: XRB drawn and netlisted short by half its stripes | cenzap | spec:hold_voltage | caught |
 | tests/faults/weak_release_force.patch: the release force sized for a rail that never collapses | cenzap | spec:release | caught |
 | tests/faults/model_hbm_resistor.patch: the model's HBM series resistor typed as 1 kOhm | cenzap | spec:model_agreement | caught |
 | tests/faults/stack_pmos_shared_well.patch: XS2 drawn in XS1's n-well | cenzap_latch | lvs | caught |
 | tests/faults/macro_gate_via_missing.patch: the via array from the driver's GATE spine left out of the macro | cenzap_macro | lvs | caught |
+| tests/faults/stage3_on_sense_lines.patch: the macro's stage 3 via stacks left out and VDD3, VSS3 joined to the sense-line rails | tests/test_layout_feeds.py | make layout's stage 3 feed check | refused: the VDD3 feed has no via stack from the plane to its rail |
 
 ## Model
 
@@ -108,7 +110,7 @@ Extraction gives capacitance only, so `make layout` computes the metal resistanc
 
 ## CPU time
 
-The CI run on 23d031a took 16 min 30 s on 8 cores with an empty HOME. The longest runs are the macro's hbm runs on the whole extracted IP (2 to 3 min each, bench minutes 5) and the model runs (about 70 s); the plain decks take under 25 s.
+The CI run on ccf053f took 19 min 54 s on 8 cores with an empty HOME (`bash .ci/run`, setup and make layout included). make test runs signoff/cenzap.toml on 5 cores beside the six drawn-block configurations, one after another on 3 cores. The sign-off made 167 simulations for the rows, besides the planted faults' reruns. The longest runs are the macro's hbm runs on the whole extracted IP (195 to 210 s each, bench minutes 5), the hbm runs of signoff/cenzap.toml (up to 104 s, bench minutes 2) and the model runs (about 70 s, minutes 3). With 6 and 3 cores the same run took 13 min 45 s, but the hbm runs of signoff/cenzap.toml then reached 116 s, too close to their 2 minutes, so that split was not kept. The hbm deck's 2 us run at a 0.05 ns step is what sets its time.
 
 ## Use
 
