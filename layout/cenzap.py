@@ -52,13 +52,19 @@ def pin(instance, text, layer_name=None):
     return places[0]
 
 
-def vss_stripes(clamp_instance):  # the clamp's TopMetal1 stripes that belong to the strip along the pin edge
+def stripe_ends(clamp_instance, on_strip):  # the clamp's TopMetal1 stripe ends at its top edge
+    # The VSS stripes are one piece with the strip along the pin edge, the VDD ones are not.
     layout = clamp_instance.cell.layout()
     metal = shapes_of(clamp_instance, "TopMetal1")
     outline = clamp_instance.dbbox()
-    comb = [piece for piece in metal.each_merged() if piece.bbox().bottom == round(outline.bottom / layout.dbu)]
+    comb = db.Region([piece for piece in metal.each_merged() if piece.bbox().bottom == round(outline.bottom / layout.dbu)])
     ends = metal & db.Region(db.DBox(outline.left, outline.top - 0.5, outline.right, outline.top).to_itype(layout.dbu))
-    return [end.bbox().to_dtype(layout.dbu) for end in ends.interacting(db.Region(comb)).each_merged()]
+    chosen = ends.interacting(comb) if on_strip else ends.not_interacting(comb)
+    return [end.bbox().to_dtype(layout.dbu) for end in chosen.each_merged()]
+
+
+def vss_stripes(clamp_instance):  # the clamp's TopMetal1 stripes that belong to the strip along the pin edge
+    return stripe_ends(clamp_instance, on_strip=True)
 
 
 def trace(layout, cell, stack):  # nets of cell on the layers of stack, each joined to the next
@@ -152,12 +158,7 @@ def reverse_path(clamp_instance, reverse_instance, vss_bar, drawn):
 
 
 def vdd_stripes(clamp_instance):  # the clamp's TopMetal1 stripes on VDD, at its top edge
-    layout = clamp_instance.cell.layout()
-    metal = shapes_of(clamp_instance, "TopMetal1")
-    outline = clamp_instance.dbbox()
-    comb = [piece for piece in metal.each_merged() if piece.bbox().bottom == round(outline.bottom / layout.dbu)]
-    ends = metal & db.Region(db.DBox(outline.left, outline.top - 0.5, outline.right, outline.top).to_itype(layout.dbu))
-    return [end.bbox().to_dtype(layout.dbu) for end in ends.not_interacting(db.Region(comb)).each_merged()]
+    return stripe_ends(clamp_instance, on_strip=False)
 
 
 def flat(cell, layer_name):
