@@ -240,4 +240,4 @@ CI past its 20 minutes
 With release_at_rating, the drawn stage 3 feeds and the fold of the resistor bodies, the serial make test (one configuration after another, each on every core) took 20 min 20 s on a clean clone of 3078760, over the 20 minutes that CI is held to.
 
 - Cause: signoff/cenzap.toml alone took 12 min, and its model and fault runs leave most cores idle while a few long runs finish.
-- Fix: make test runs signoff/cenzap.toml beside the drawn blocks' configurations. With 6 and 3 cores CI took 13 min 45 s, but the hbm runs of signoff/cenzap.toml then took 102 to 116 s against their 2 minutes. With 5 and 3 cores, no more runs than cores, it took 19 min 54 s on ccf053f with those hbm runs at 104 s at most, and that split is kept. The hbm deck's run time itself (about 100 s on an idle machine, a 2 us run at a 0.05 ns step) was not changed.
+- Fix: make test runs signoff/cenzap.toml beside the drawn blocks' configurations. With 6 and 3 cores CI took 13 min 45 s, but the hbm runs of signoff/cenzap.toml then took 102 to 116 s against their 2 minutes. With 5 and 3 cores, no more runs than cores, it took 19 min 54 s on ccf053f with those hbm runs at 104 s at most, and that split is kept. A second run on d93707b took 20 min 31 s, with the model fault's copy last (its model runs took 133 to 287 s), so the 20 minutes are not held reliably and ci_time stands in signoff/pending. The hbm deck's run time itself (about 100 s on an idle machine, a 2 us run at a 0.05 ns step) was not changed.

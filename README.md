@@ -110,7 +110,7 @@ Extraction gives capacitance only, so `make layout` computes the metal resistanc
 
 ## CPU time
 
-The CI run on ccf053f took 19 min 54 s on 8 cores with an empty HOME (`bash .ci/run`, setup and make layout included). make test runs signoff/cenzap.toml on 5 cores beside the six drawn-block configurations, one after another on 3 cores. The sign-off made 167 simulations for the rows, besides the planted faults' reruns. The longest runs are the macro's hbm runs on the whole extracted IP (195 to 210 s each, bench minutes 5), the hbm runs of signoff/cenzap.toml (up to 104 s, bench minutes 2) and the model runs (about 70 s, minutes 3). With 6 and 3 cores the same run took 13 min 45 s, but the hbm runs of signoff/cenzap.toml then reached 116 s, too close to their 2 minutes, so that split was not kept. The hbm deck's 2 us run at a 0.05 ns step is what sets its time.
+The CI run on ccf053f took 19 min 54 s on 8 cores with an empty HOME (`bash .ci/run`, setup and make layout included), and a second clean-clone run of the same make test on d93707b, whose later commits change only documents and a layout-script refactor, took 20 min 31 s, so CI sits at its 20 minutes rather than under them (signoff/pending, ci_time). The model fault's copy is the last to finish: its model runs took 133 to 287 s each. make test runs signoff/cenzap.toml on 5 cores beside the six drawn-block configurations, one after another on 3 cores. The sign-off made 167 simulations for the rows, besides the planted faults' reruns. The longest runs are the macro's hbm runs on the whole extracted IP (195 to 210 s each, bench minutes 5), the hbm runs of signoff/cenzap.toml (up to 104 s, bench minutes 2) and the model runs (about 70 s, minutes 3). With 6 and 3 cores the same run took 13 min 45 s, but the hbm runs of signoff/cenzap.toml then reached 116 s, too close to their 2 minutes, so that split was not kept. The hbm deck's 2 us run at a 0.05 ns step is what sets its time.
 
 ## Use
 
@@ -141,4 +141,4 @@ bash .ci/run                   # installs, then passes the tests (make test)
 
 ## Not done yet
 
-signoff/pending holds one item: the reverse path's metal resistance, 0.189 Ohm with the maximum sheet and cut resistances against the 0.1 Ohm of the zap path budget. Three recorded drawings gave 0.279, 0.200 and 0.118 Ohm with typical figures, and the last of them is the 0.189 Ohm with the maximum figures. It is printed, not simulated, and adds 0.24 V to a negative 2 kV zap that reaches 1.20 V on transistors. The shared trigger, cenzap beside the kit's supply pad, the model as an integrator's tool and the I/O rail clamp are later work.
+signoff/pending holds two items. One is CI's time (CPU time above). The other is the reverse path's metal resistance, 0.189 Ohm with the maximum sheet and cut resistances against the 0.1 Ohm of the zap path budget. Three recorded drawings gave 0.279, 0.200 and 0.118 Ohm with typical figures, and the last of them is the 0.189 Ohm with the maximum figures. It is printed, not simulated, and adds 0.24 V to a negative 2 kV zap that reaches 1.20 V on transistors. The shared trigger, cenzap beside the kit's supply pad, the model as an integrator's tool and the I/O rail clamp are later work.
