@@ -67,6 +67,12 @@ def vss_stripes(clamp_instance):  # the clamp's TopMetal1 stripes that belong to
     return stripe_ends(clamp_instance, on_strip=True)
 
 
+def stop_over_rating(loads, message):  # loads: (name, share of its rating)
+    over = [name for name, load in loads if load > 1]
+    if over:
+        raise RuntimeError(f"{message}: {', '.join(over)}")
+
+
 def trace(layout, cell, stack):  # nets of cell on the layers of stack, each joined to the next
     tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     traced = {name: tracer.make_layer(layer(layout, name), name) for name in stack}
@@ -524,9 +530,8 @@ def draw_macro(layout):
           f"Metal1 to the VDD TopMetal1 stripes and the TopMetal2 plane; at {RING_AMPS} A, its share of a -4 kV "
           f"zap, the most loaded: {name}, {100 * worst:.0f} % of the rating")
     loads["ring"] = ring_loads
-    over = [name for found in loads.values() for name, load in found if load > 1]
-    if over:
-        raise RuntimeError(f"over the rating in the reverse path and the ring: {', '.join(over)}")
+    stop_over_rating([load for found in loads.values() for load in found],
+                     "over the rating in the reverse path and the ring")
 
     # PINS along the bottom edge, on the planes' bottom strips. The pin shapes
     # give the LEF its pin rectangles, which Magic would otherwise take from
@@ -604,9 +609,7 @@ def draw_macro(layout):
     name, worst = max(loads, key=lambda load: load[1])
     print(f"cenzap: at {1000 * STAGE3_AMPS:.0f} mA, stage 3's peak supply current, the most loaded of its feeds: "
           f"{name}, {100 * worst:.0f} % of the rating")
-    over = [name for name, load in loads if load > 1]
-    if over:
-        raise RuntimeError(f"stage 3's feeds over the rating at {1000 * STAGE3_AMPS:.0f} mA: {', '.join(over)}")
+    stop_over_rating(loads, f"stage 3's feeds over the rating at {1000 * STAGE3_AMPS:.0f} mA")
 
     sense_vdd = [("cuts", vdd_tap_stack), ("Metal4", core_bottom + 10.0 - vdd_tap[1], sense_width)]
     sense_vss = [("cuts", vss_tap_stack), ("Metal4", branch_y - vss_tap_y, sense_width),
@@ -628,9 +631,7 @@ def draw_macro(layout):
     name, worst = max(loads, key=lambda load: load[1])
     print(f"cenzap: at {1000 * SENSE_AMPS['VDD']:.1f} and {1000 * SENSE_AMPS['VSS']:.1f} mA, the VDD and VSS "
           f"sense lines' peaks, the most loaded of them: {name}, {100 * worst:.0f} % of the rating")
-    over = [name for name, load in loads if load > 1]
-    if over:
-        raise RuntimeError(f"sense lines over the rating: {', '.join(over)}")
+    stop_over_rating(loads, "sense lines over the rating")
 
     vdd_trunk = ("Metal4", db.DPoint(vdd_tap[0], core_bottom))
     vss_trunk = ("Metal4", db.DPoint(vss_x, core_bottom))
