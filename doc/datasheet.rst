@@ -1,7 +1,7 @@
 cenzap datasheet
 ================
 
-cenzap is a power-rail ESD clamp for a 1.2 V core rail on IHP SG13G2. It holds the rail at 4.0 V or less through a 2 kV human-body-model (HBM) zap, and it stays dark when a power-gated rail wakes up in 1 us or when logic kicks the rail by 200 mV. Every device is thick-oxide (sg13_hv), because every gate sees the clamped rail.
+cenzap is a power-rail ESD clamp for a 1.2 V core rail on IHP SG13G2. It holds the rail at 4.0 V or less through a 2 kV human-body-model (HBM) zap into a discharged rail, and it stays dark when a power-gated rail wakes up in 1 us or when logic kicks the rail by 200 mV. Every device is thick-oxide (sg13_hv), because every gate sees the clamped rail.
 
 Operation
 ---------
@@ -60,7 +60,7 @@ Operating conditions
      - -20 C
      - 85 C
 
-The testbenches place the IP behind a 0.2 Ohm bus resistor on a rail that carries 2 nF of decoupling in series with 0.5 Ohm. Powered benches feed that rail through 10 Ohm. The HBM network is 100 pF and 1.5 kOhm with a 5 ns edge, into the unpowered rail. Clamp current is the whole IP's current at its VDD pin, displacement current included.
+The testbenches place the IP behind a 0.2 Ohm bus resistor on a rail that carries 2 nF of decoupling in series with 0.5 Ohm. Powered benches feed that rail through 10 Ohm. The HBM network is 100 pF and 1.5 kOhm with a 5 ns edge, into the unpowered rail. The rail is discharged before each zap, as an HBM test leaves it between pulses. A zap leaves the rail charged between the hold voltage and the static set, and the IP's own leakage drains it only over seconds. A 2 kV zap on a rail left so charged exceeds 4.0 V at ss_cold, because its first peak starts from the rail's voltage. Clamp current is the whole IP's current at its VDD pin, displacement current included.
 
 Absolute maximum ratings
 ------------------------
@@ -82,7 +82,7 @@ At 1.45 V a forced set lets go at every corner, from the bench's bus alone and t
 Electrical characteristics
 --------------------------
 
-The figures below are those of the CI run on a clean clone of commit ccf053f (``bash .ci/run``, which ran ``signoff run`` on every configuration). In signoff/cenzap.toml the detector, driver, latch and reverse path are their drawn layouts (capacitance only) and the clamp NMOS is its schematic; the macro row runs on the whole drawn macro. Min and max are over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs) and over 20 fixed-seed mismatch samples where the row has them. Typ is the tt corner.
+The figures below are those of the CI run on a clean clone of commit ccf053f (``bash .ci/run``, which ran ``signoff run`` on every configuration). In signoff/cenzap.toml the detector, driver, latch and reverse path are their drawn layouts (capacitance only) and the clamp NMOS is its schematic; the macro row runs on the whole drawn macro. Min and max are over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_hot_wcs) and over 20 fixed-seed mismatch samples where the row has them. Typ is the tt corner. The wake-up and rail-step figures are of the drawn leaves with the clamp NMOS as its schematic. The whole drawn macro adds its planes' capacitance between VDD and VSS and draws more displacement current on both testbenches than these figures.
 
 .. list-table::
    :header-rows: 1

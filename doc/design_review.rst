@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings D1 to D9 come from the review of the plan before design work, which had only the specification and the plan and worked each case by hand at the worst corner. Findings R1 to R5 come from the review of the first whole circuit, which read its netlists and ran scratch copies of its benches at the corners and at six crossings. R6 to R11 come from the review of the drawn trigger core, the model and the datasheet, P1, P4 and P5 from the review of the plan beyond the specification (P2 and P3 concern the I/O rail clamp, which is not built yet), and R12 to R18 from the review of the drawn macro. The rows D1 to R5 keep their results from the runs they name; R6 to R18 name their own. The plan was changed as stated in each. The results below are from the first whole CI run of this circuit (``bash .ci/run`` on a clean clone of commit 90ebaa0; three later runs up to commit feeae83 gave the same figures), in which the detector, driver and latch are their extracted layouts and the clamp NMOS is its schematic, unless another run is named. ``make crossings`` is recorded in the crossings notes.
+Findings D1 to D9 come from the review of the plan before design work, which had only the specification and the plan and worked each case by hand at the worst corner. Findings R1 to R5 come from the review of the first whole circuit, which read its netlists and ran scratch copies of its benches at the corners and at six crossings. R6 to R11 come from the review of the drawn trigger core, the model and the datasheet, P1, P4 and P5 from the review of the plan beyond the specification (P2 and P3 concern the I/O rail clamp, which is not built yet), R12 to R18 from the review of the drawn macro, and R19 from a reading of the datasheet and the README against runs of the macro. The rows D1 to R5 keep their results from the runs they name; R6 to R18 name their own. The plan was changed as stated in each. The results below are from the first whole CI run of this circuit (``bash .ci/run`` on a clean clone of commit 90ebaa0; three later runs up to commit feeae83 gave the same figures), in which the detector, driver and latch are their extracted layouts and the clamp NMOS is its schematic, unless another run is named. ``make crossings`` is recorded in the crossings notes.
 
 .. list-table::
    :header-rows: 1
@@ -193,5 +193,11 @@ Findings D1 to D9 come from the review of the plan before design work, which had
      - The datasheet rates VDD at 1.45 V at most, the lowest hold voltage, and says that a latch-up supply overvoltage test must use it. The release bench takes its source resistance as a parameter.
      - release_at_rating at every corner, with the bus alone and through 10 Ohm; ``make overvoltage``, recorded in the overvoltage notes and the datasheet.
      - Met. 42 to 549 nA from 2 us after the force at 1.45 V (``signoff sim signoff/cenzap.toml release`` at the five corners). From the bus alone the clamp held from 1.65 V at ff_hot_wcs, 1.76 V at ff_hot, 1.90 V at tt and 1.93 V at ss_hot, and ss_cold let go up to 2.0 V.
+   * - R19
+     - The documents gave the leaves' wake-up and rail-step currents as the IP's, and HBM figures without the discharged rail they need.
+     - documents
+     - The datasheet and the README say both.
+     - Reading both documents.
+     - Written.
 
 The review also raised reading the hold row at the rail node, and that reading was not taken. The hold voltage stays at the IP's pin, because the latch senses the pin and a false trigger dies only if the pin threshold lies above 1.32 V. The hold bench prints vhold_rail beside vhold.

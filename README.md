@@ -1,6 +1,6 @@
 # cenzap
 
-cenzap is a power-rail ESD clamp for the 1.2 V core rail of a duty-cycled image sensor on IHP SG13G2, drawn as one macro of 80 x 188.5 um. It holds the rail at 4.0 V or less through a 2 kV human-body-model (HBM) zap of either polarity and stays dark when the power-gated rail wakes in 1 us or is kicked by logic.
+cenzap is a power-rail ESD clamp for the 1.2 V core rail of a duty-cycled image sensor on IHP SG13G2, drawn as one macro of 80 x 188.5 um. It holds the rail at 4.0 V or less through a 2 kV human-body-model (HBM) zap of either polarity into a discharged rail, and stays dark when the power-gated rail wakes in 1 us or is kicked by logic.
 
 A short RC detector (40 ns) fires a three-stage tapered driver, which turns on a 5,000 um clamp NMOS. A CMOS latch then holds the clamp gate high for as long as the pin stays above a hold voltage of about 1.73 V. Because that voltage lies above the highest supply (1.32 V), a false trigger on a powered rail cannot hold, so the detector can be 25 times shorter than the wake-up ramp. A second, higher threshold of the latch (the static set, about 2.3 V) catches the rail when it climbs again after an in-pulse release; it is armed only for about 2 us after the latch was last set, so the latch draws nothing but leakage while reset. The kit's diodevss_4kv carries a negative zap (VSS driven above VDD). Every device is thick-oxide (sg13_hv), since every gate sees the clamped rail.
 
@@ -45,7 +45,7 @@ Every row at the five corners, from the CI run on a clean clone of commit ccf053
 | driver_gate_rise (cenzap_driver) | 5.0 ns max | 3.88 ns | 3.99 ns | 4.10 ns | 3.78 ns | 3.75 ns | drawn driver |
 | latch_static_current (cenzap_latch), 1.32 V | 5 nA max | 0.0045 nA | 0.0001 nA | 0.027 nA | 0.235 nA | 0.235 nA | drawn latch |
 
-All seven configurations end in SIGNOFF PASS, with zero DRC errors and an LVS match for every drawn cell and for the macro, whose LEF passes signoff's lef check. The macro's hbm runs converge to their operating point with no fallback. On the drawn macro the clamp gate reaches 90 % of the pin 3.74 to 4.10 ns after the rail starts to rise (4.01 ns at ss_cold against the 5 ns budget) and the re-trigger delay is 0.59 ns at ss_cold against its 1.5 ns budget (``signoff sim signoff/cenzap_macro.toml hbm`` at the five corners, the same netlists). Extraction gives capacitance only, so none of these figures includes metal resistance, which make layout computes (Layout below). VDD is rated at 1.45 V at most (datasheet, Absolute maximum ratings). The model misses its 3 % aim at tt. The hold voltage sits at 1.730 V at tt, not its 1.72 V aim, so that the ff_hot_wcs samples keep 40 mV to 1.45 V.
+All seven configurations end in SIGNOFF PASS, with zero DRC errors and an LVS match for every drawn cell and for the macro, whose LEF passes signoff's lef check. The macro's hbm runs converge to their operating point with no fallback. On the drawn macro the clamp gate reaches 90 % of the pin 3.74 to 4.10 ns after the rail starts to rise (4.01 ns at ss_cold against the 5 ns budget) and the re-trigger delay is 0.59 ns at ss_cold against its 1.5 ns budget (``signoff sim signoff/cenzap_macro.toml hbm`` at the five corners, the same netlists). The wake-up and rail-step figures are of the drawn leaves with the clamp NMOS as its schematic. The whole drawn macro adds its planes' capacitance between VDD and VSS and draws more displacement current on both testbenches than these figures. Extraction gives capacitance only, so none of these figures includes metal resistance, which make layout computes (Layout below). VDD is rated at 1.45 V at most (datasheet, Absolute maximum ratings). The model misses its 3 % aim at tt. The hold voltage sits at 1.730 V at tt, not its 1.72 V aim, so that the ff_hot_wcs samples keep 40 mV to 1.45 V.
 
 The crossings (ss at -20 and 85 C with best-case passives, ff at -20 C, ss at -20 C and 1.32 V) run outside CI with `make crossings` and are recorded in doc/crossings.rst. Their worst figures: 2 kV peak 2.904 V, hold voltage 1.910 V (1.888 to 1.924 V over 20 samples), both at ss, -20 C, best-case passives.
 
